@@ -1,0 +1,48 @@
+CELLS := tatsu_clkgen tatsu_core tatsu_ota tatsu_cmfb tatsu_bias
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG := signoff/tatsu.toml
+CORNER ?= tt
+
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+
+.PHONY: all netlists test check signoff sim sfdr driver-window clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem writes the top subcircuit commented out, so it is uncommented here
+build/cells/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
+	@mkdir -p build/cells build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.spice > $@
+
+test:
+	tclsh tests/run.tcl
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+# one bench at one corner, for example: make sim BENCH=function CORNER=ss
+sim: netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the sfdr record at one corner and its spectrum plot
+sfdr: netlists
+	signoff sim $(CONFIG) sfdr --corner $(CORNER)
+	tclsh meas/spectrum_plot.tcl build/signoff/tatsu.sim.sfdr/spec/sfdr/$(CORNER)/held_samples.txt doc/sfdr_$(CORNER).png
+
+# boosted gate levels at the three points of the gate-drive window
+driver-window: netlists
+	signoff sim $(CONFIG) bootdrv --corner ss --at vdd=1.1,1.4
+	signoff sim $(CONFIG) bootdrv --corner ff
+
+clean:
+	rm -rf build
+
+# what CI runs: build, sign-off of every configuration, the open items, the tests
+check: netlists
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "== signoff/pending"; cat signoff/pending
+	tclsh tests/run.tcl

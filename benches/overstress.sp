@@ -1,0 +1,14 @@
+tatsu overstress: supply ramp then eight cycles of a full-scale tone, every node saved
+.include benches/fixture.spi
+
+vdd vdd 0 pwl(0 0 1u {vdd})
+vinp inps 0 sin({vicm} 0.2 {31*fclk/64} 0 0 0)
+vinn inns 0 sin({vicm} -0.2 {31*fclk/64} 0 0 0)
+
+.tran 1n {9/fclk}
+
+.control
+run
+write overstress.raw
+.endc
+.end

@@ -1,0 +1,59 @@
+Design review
+=============
+
+The plan was reviewed before design work began by reading and calculation, without simulation. Each finding below states the case that fails, its severity, the change made to the plan and the bench or run that covers it. Findings R10 and R11 came from a second reading of the plan and were each checked with a short simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The OTA offset reaches the output as Vos/beta. Budgeted as if input-referred (2.8 mV at sigma 1.1 mV), it gives 3.6 mV of offset at the output and 4.5 mV in total at ss, 1.1 V, 0 C over 30 seeds, with only a 0.40 chance that every seed passes.
+     - serious
+     - Offset budgeted at the output, 3.2 mV at 2.9 sigma. Input sigma at most 0.82 mV, so input devices of about 120 um2 in weak inversion. Pedestal budget cut to 0.2 mV.
+     - held_error_mismatch row
+   * - R2
+     - The sampled noise is kT(Cs + Cp + Cin)/Cs^2 per side, not kT/Cs. At ff, 70 C with cap low the sampled term is 121 to 125 uVrms instead of 103, and the total 146 to 153 uVrms against 150, while a bench using kT/Cs would print 132.
+     - serious
+     - Sampled term computed from Cs, Cp and Cin read from the netlist. Cc at least 4 pF per side, Cin at most 0.30 pF, 1/f noise counted from fclk/64.
+     - noise row, and the tests of the noise sum with known capacitances
+   * - R3
+     - The offset and noise budgets pull the input pair in opposite directions. A 120 um2 pair with Cc of 2 pF gives 149.5 uVrms.
+     - serious
+     - Both budgets solved together: a weak-inversion pair with Cin at most 0.30 pF and Cc at least 4 pF. Offset storage in track was rejected because its track-phase common mode equals VOCM and raises every passed voltage.
+     - noise and held_error_mismatch rows together
+   * - R4
+     - With VOCM = VDD/2 and VX = 0.6 VDD, S3 passes 0.90 V and S2 0.84 V at 1.4 V. At ss, 1.4 V, 0 C, S3 then needs a gate of 1.83 to 1.93 V against the 1.90 V ceiling, and a three-diode clamp to VSS spreads by about 0.32 V between ss 0 C and ff 70 C.
+     - serious
+     - VX (about 0.65 V, from a replica of the input pair) and VOCM (0.55 V) are referred to VSS, so no switch passes more than 0.75 V at any supply. The gate-drive window is stated per corner, and the driver is shown at ss 1.1 V 0 C, ss 1.4 V 0 C and ff 1.4 V 70 C before the other blocks are tuned.
+     - overstress and sfdr rows, and the bootdrv bench at the three points
+   * - R5
+     - The block diagram drew S3 from BOTP to OUTN. In hold this is positive feedback (a latch to a rail) or, with the inputs swapped, an output of -vid.
+     - serious
+     - Diagram redrawn, the OTA sign convention and the top-plate connections stated.
+     - function_tt row, and the planted fault that crosses S3
+   * - R6
+     - The SFDR measurement counted bin 0, and its 4 warm-up cycles were fewer than the start-up allowance. 0.5 mV of DC error caps SFDR at 58 dB with no distortion, and 16 mV of start-up residue in the record does the same.
+     - serious
+     - Bin 0 excluded, bins scaled to amplitude, 12 warm-up cycles.
+     - tests of the SFDR script with a known DC offset and a known harmonic, and the sfdr row
+   * - R7
+     - With the clock stopped in hold, the boosted gate of S3 droops along its clamp by 90 to 190 mV over the probe window, so the loop is measured in a switch state that never occurs.
+     - minor
+     - Loop gain measured inside a normal hold phase with the clock running, a no-tone run subtracted, and the bench fails if a boosted gate moves by more than 10 mV in the window.
+     - pm_ota and pm_cmfb rows
+   * - R8
+     - The noise estimate took the loop bandwidth from the stability bench, which runs at other temperatures, and benches share no results.
+     - minor
+     - The noise command bench runs its own .noise and .ac of the OTA block at the row's temperature.
+     - noise row
+   * - R9
+     - The CI time limits contradicted each other and left out the largest item, the 90 mismatch runs, and the model load per run. On 2 cores that came to about 140 minutes.
+     - minor
+     - CI budgeted in simulated cycles and runs (about 1500 and 130). The seconds per cycle are measured and kept in the README. The held bench starts from initial conditions and reads an early hold phase.
+     - CI run time, recorded in the README
