@@ -1,5 +1,5 @@
 CELLS := tatsu_clkgen tatsu_core tatsu_ota tatsu_cmfb tatsu_bias
-XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEMRC := cells/xschemrc
 CONFIG := signoff/tatsu.toml
 CORNER ?= tt
 

@@ -21,7 +21,8 @@ while k <= 20
   let tsample = -1
   let vsource = 1e3
   let vheld = -1e3
-  meas tran tsample when v(xdut.xcore.g1e)=0.9 fall=$&k
+  let tedge = (k - 0.5)*period - 50e-9
+  meas tran tsample when v(xdut.xcore.g1e)=0.9 fall=1 td=$&tedge
   let tread = k*period - 10e-9
   meas tran vsource find vin at=$&tsample
   meas tran vheld find vout at=$&tread

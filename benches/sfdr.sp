@@ -19,7 +19,7 @@ while k <= 76
   let tread = k*period - 10e-9
   let vheld = 1e3
   meas tran vheld find vout at=$&tread
-  shell echo $&tread $&vheld >> held_samples.txt
+  echo "$&tread $&vheld" >> held_samples.txt
   let k = k + 1
 end
 .endc

@@ -61,16 +61,7 @@ proc loop_gain {row} {
     return [complex_divide $numerator $denominator]
 }
 
-proc main {arguments} {
-    if {[llength $arguments] > 1} {
-        error "usage: loopgain.tcl ?file?"
-    }
-    if {[llength $arguments] == 1} {
-        set path [lindex $arguments 0]
-    } else {
-        set path [run_file loopgain.txt]
-    }
-
+proc loop_margin {path} {
     set tones [read_tones $path]
     if {[llength $tones] < 2} {
         error "$path holds [llength $tones] tones, at least 2 are needed"
@@ -124,16 +115,33 @@ proc main {arguments} {
         }
     }
     if {$margin eq ""} {
-        error "|T| does not fall through unity between [format %.4g [lindex $frequencies 0]] and [format %.4g [lindex $frequencies end]] Hz"
+        error "$path: |T| does not fall through unity between [format %.4g [lindex $frequencies 0]] and [format %.4g [lindex $frequencies end]] Hz"
     }
 
     # a loop with its probe signs reversed would otherwise read as a large margin
     if {$margin > 180.0} {
-        error "phase of T at unity is [format %+.1f [expr {$margin - 180.0}]] degrees, which no negative-feedback loop has, so a probe sign is reversed"
+        error "$path: phase of T at unity is [format %+.1f [expr {$margin - 180.0}]] degrees, which no negative-feedback loop has, so a probe sign is reversed"
     }
 
+    return [list $margin $unity]
+}
+
+proc main {arguments} {
+    if {[llength $arguments] > 1} {
+        error "usage: loopgain.tcl ?file?"
+    }
+    if {[llength $arguments] == 1} {
+        set path [lindex $arguments 0]
+    } else {
+        set path [run_file loopgain.txt]
+    }
+
+    lassign [loop_margin $path] margin unity
     print_figure pm_deg $margin
     print_figure unity_hz $unity
 }
 
-run_main {main $argv}
+# the procs above are shared with stability.tcl, which sources this file
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    run_main {main $argv}
+}

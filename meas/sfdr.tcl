@@ -1,123 +1,26 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-proc read_samples {path} {
-    set times {}
-    set values {}
-    set number 0
-    foreach line [split [read_text $path] \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2} {
-            error "$path:$number: expected 'time value', got '[string trim $line]'"
-        }
-        if {[catch {
-            lappend times [parse_number [lindex $fields 0]]
-            lappend values [parse_number [lindex $fields 1]]
-        } message]} {
-            error "$path:$number: $message"
-        }
-    }
-    return [list $times $values]
-}
-
-# a skipped or doubled sample breaks coherence without changing the count
-proc check_spacing {times} {
-    set gaps {}
-    for {set i 1} {$i < [llength $times]} {incr i} {
-        lappend gaps [expr {[lindex $times $i] - [lindex $times $i-1]}]
-    }
-    set step [lindex [lsort -real $gaps] [expr {[llength $gaps] / 2}]]
-    if {$step <= 0} {
-        error "sample times do not increase"
-    }
-    set index 1
-    foreach gap $gaps {
-        incr index
-        if {abs($gap - $step) > 0.01 * $step} {
-            error "sample $index is [format %.4g $gap] s after the one before, not [format %.4g $step] s"
-        }
-    }
-}
-
-# bin amplitude: a sine of amplitude A reads A in its bin
-proc amplitudes {values} {
-    set count [llength $values]
-    set pi [expr {acos(-1.0)}]
-    set result {}
-    for {set k 0} {$k <= $count / 2} {incr k} {
-        set real 0.0
-        set imag 0.0
-        set n 0
-        foreach value $values {
-            set angle [expr {2.0 * $pi * (($k * $n) % $count) / $count}]
-            set real [expr {$real + $value * cos($angle)}]
-            set imag [expr {$imag - $value * sin($angle)}]
-            incr n
-        }
-        set scale [expr {($k == 0 || 2 * $k == $count) ? 1.0 : 2.0}]
-        lappend result [expr {$scale * hypot($real, $imag) / $count}]
-    }
-    return $result
-}
-
 proc main {arguments} {
-    set points 64
-    set bin 31
-    set path ""
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments word]
-        switch -- $word {
-            -points {
-                set arguments [lassign $arguments value]
-                set points [parse_integer $value -points]
-            }
-            -bin {
-                set arguments [lassign $arguments value]
-                set bin [parse_integer $value -bin]
-            }
-            default {
-                if {[string match -* $word] || $path ne ""} {
-                    error "usage: sfdr.tcl ?-points N? ?-bin K? ?file?"
-                }
-                set path $word
-            }
+    lassign [record_options $arguments "sfdr.tcl ?-points N? ?-bin K? ?file?"] points bin files
+    switch -- [llength $files] {
+        0 {
+            set path [run_file held_samples.txt]
+        }
+        1 {
+            set path [lindex $files 0]
+        }
+        default {
+            error "usage: sfdr.tcl ?-points N? ?-bin K? ?file?"
         }
     }
-    if {$points < 8} {
-        error "-points must be at least 8"
-    }
-    if {$bin < 1 || 2 * $bin >= $points} {
-        error "-bin must lie between 1 and [expr {($points - 1) / 2}]"
-    }
-    if {$path eq ""} {
-        set path [run_file held_samples.txt]
-    }
 
-    lassign [read_samples $path] times values
-    if {[llength $values] != $points} {
-        error "$path holds [llength $values] samples, expected $points"
+    set values [read_record $path $points]
+    if {[catch {analyse_record $values $bin} result]} {
+        error "$path: $result"
     }
-    check_spacing $times
+    lassign $result spectrum sfdr fundamental spur_bin
 
-    # bin 0 is left out because the ADC removes offset by correlated double sampling
-    set spectrum [amplitudes $values]
-    set fundamental [lindex $spectrum $bin]
-    set spur 0.0
-    set spur_bin 0
-    for {set k 1} {$k < [llength $spectrum]} {incr k} {
-        if {$k != $bin && [lindex $spectrum $k] > $spur} {
-            set spur [lindex $spectrum $k]
-            set spur_bin $k
-        }
-    }
-    if {$fundamental <= 0.0 || $spur <= 0.0} {
-        error "no tone or no spur above zero in bin $bin of $path"
-    }
-
-    print_figure sfdr_db [expr {20.0 * log10($fundamental / $spur)}]
+    print_figure sfdr_db $sfdr
     print_figure fundamental_v $fundamental
     puts "spur_bin = $spur_bin"
 }

@@ -1,0 +1,142 @@
+# Differential output noise of the track-and-hold at the run's corner and
+# temperature, estimated from .noise of the OTA in hold and the sampled kT/C.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root meas noise_sum.tcl]
+
+proc fail {message} {
+    puts stderr "noise: $message"
+    exit 1
+}
+
+proc environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set"
+    }
+    return $::env($name)
+}
+
+proc run_ngspice {deck_name text names} {
+    set deck [file join $::run_dir $deck_name.sp]
+    set handle [open $deck w]
+    puts $handle $text
+    close $handle
+    set log [file join $::run_dir $deck_name.log]
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        fail "ngspice failed on $deck_name: $message"
+    }
+    set handle [open $log r]
+    set output [read $handle]
+    close $handle
+    if {[regexp -line {^.*(?:[Ee]rror|aborted|failed).*$} $output line]} {
+        fail "$deck_name: $line"
+    }
+    set values [dict create]
+    foreach name $names {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]} {
+            fail "$deck_name printed no $name"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+set run_dir [environment SIGNOFF_DIR]
+set header [file normalize [environment SIGNOFF_HEADER]]
+set netlist [file normalize [environment SIGNOFF_NETLIST]]
+set temp_c [environment SIGNOFF_TEMP]
+set fclk [environment SIGNOFF_FCLK]
+foreach {name value} [list SIGNOFF_TEMP $temp_c SIGNOFF_FCLK $fclk] {
+    if {![string is double -strict $value]} {
+        fail "$name is not a number: '$value'"
+    }
+}
+set temp_k [expr {$temp_c + 273.15}]
+set fmin [expr {$fclk / 64.0}]
+file mkdir $run_dir
+cd $run_dir
+
+set handle [open $netlist r]
+set netlist_text [read $handle]
+close $handle
+if {[catch {core_capacitors $netlist_text} caps]} {
+    fail $caps
+}
+
+# hold capacitance at the corner's cap models
+set lines {}
+set index 0
+foreach unit [dict get $caps hold_p] {
+    lassign $unit width length mf
+    lappend lines "xcs[incr index] plate 0 sky130_fd_pr__cap_mim_m3_1 W=$width L=$length MF=$mf m=$mf"
+}
+set cap_deck "hold capacitance
+.include $header
+.option sparse
+vplate plate 0 dc 0 ac 1
+[join $lines \n]
+.control
+ac lin 1 1e6 1e6
+let cs_f = imag(-i(vplate))/(2*pi*1e6)
+print cs_f
+.endc
+.end"
+set cs [dict get [run_ngspice hold_cap $cap_deck {cs_f}] cs_f]
+set cp [dict get $caps wire_p]
+
+# ota in hold, with the same hold capacitors and top-plate loads
+set hold_lines {}
+foreach side {p n} {
+    set index 0
+    foreach unit [dict get $caps hold_$side] {
+        lassign $unit width length mf
+        lappend hold_lines "xcs$side[incr index] bot$side top$side sky130_fd_pr__cap_mim_m3_1 W=$width L=$length MF=$mf m=$mf"
+    }
+    lappend hold_lines "cwire$side top$side vss [dict get $caps wire_$side]"
+}
+set handle [open [file join $root benches noise ota_noise.sp] r]
+set body [read $handle]
+close $handle
+
+# KLU gives wrong .noise results, so the sparse solver is selected here.
+set ota_deck "ota noise in hold
+.include $header
+.include $netlist
+.option sparse
+$body
+vbotp outp botp 0
+vbotn outn botn 0
+[join $hold_lines \n]
+.control
+op
+ac lin 1 1e6 1e6
+let cin_f = imag((i(vmxp) - i(vmxn))/(v(inn_g) - v(inp_g)))/(2*pi*1e6)
+print cin_f
+noise v(outp,outn) vvp dec 50 $fmin 1e9
+setplot noise1
+wrdata [file join $run_dir spectrum.txt] onoise_spectrum
+print onoise_spectrum\[0\]
+.endc
+.end"
+set cin [dict get [run_ngspice ota_noise $ota_deck {cin_f}] cin_f]
+
+if {[catch {
+    lassign [read_spectrum [file join $run_dir spectrum.txt]] freqs density
+    set psd {}
+    foreach value $density {
+        lappend psd [expr {$value * $value}]
+    }
+    set ota_v2 [integrate_psd $freqs $psd $fmin]
+    set sampled_v2 [sampled_noise_v2 $cs $cp $cin $temp_k]
+} message]} {
+    fail $message
+}
+set total [rss [expr {sqrt($sampled_v2)}] [expr {sqrt($ota_v2)}]]
+
+puts [format "cs_pf = %.4f" [expr {$cs * 1e12}]]
+puts [format "cp_pf = %.4f" [expr {$cp * 1e12}]]
+puts [format "cin_pf = %.4f" [expr {$cin * 1e12}]]
+puts [format "vn_sampled_uvrms = %.2f" [expr {sqrt($sampled_v2) * 1e6}]]
+puts [format "vn_ota_uvrms = %.2f" [expr {sqrt($ota_v2) * 1e6}]]
+puts [format "vn_uvrms = %.2f" [expr {$total * 1e6}]]
+puts [format "vn_uvrms is an estimate from .noise and kT/C analysis at %.2f C, integrated from %.0f Hz, not a transient noise simulation." $temp_c $fmin]

@@ -1,0 +1,77 @@
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set script [file join $root meas spectrum_plot.tcl]
+set cases [file join $root tests cases]
+set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] tatsu-spectrum-[pid]]
+set empty [file join $work empty]
+file mkdir $empty
+set tclsh [info nameofexecutable]
+
+proc read_file {path} {
+    set channel [open $path r]
+    fconfigure $channel -translation binary
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc run_script {args} {
+    set out [file join $::work stdout.txt]
+    set err [file join $::work stderr.txt]
+    set code 0
+    if {[catch {exec {*}$args > $out 2> $err} message options]} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] ne "CHILDSTATUS"} {
+            error $message
+        }
+        set code [lindex $status 2]
+    }
+    return [list $code [string trim [read_file $out]] [string trim [read_file $err]]]
+}
+
+# run with no gnuplot on the path, so a refusal cannot come from gnuplot
+proc refused {args} {
+    set image [file join $::work refused.png]
+    file delete -force $image
+    lassign [run_script env PATH=$::empty $::tclsh $::script {*}$args $image] code out err
+    list [expr {$code != 0}] [string length $out] [llength [split $err \n]] [file exists $image] $err
+}
+
+test spectrum-garbled {a garbled record is refused before gnuplot is looked for} -body {
+    lrange [refused [file join $cases sfdr_garbled.txt]] 0 3
+} -result {1 0 1 0}
+
+test spectrum-garbled-reason {the refusal names the bad value} -body {
+    string match "*sfdr_garbled.txt:20: not a number*" [lindex [refused [file join $cases sfdr_garbled.txt]] 4]
+} -result 1
+
+test spectrum-missing {no such file} -body {
+    lrange [refused [file join $work absent.txt]] 0 3
+} -result {1 0 1 0}
+
+test spectrum-no-gnuplot {a good record fails when gnuplot is missing} -body {
+    set result [refused [file join $cases sfdr_hd3.txt]]
+    list {*}[lrange $result 0 3] [string match "*gnuplot*" [lindex $result 4]]
+} -result {1 0 1 0 1}
+
+# size from the png header
+proc png_size {path} {
+    set data [read_file $path]
+    if {[string range $data 0 7] ne "\x89PNG\r\n\x1a\n"} {
+        return "not a png"
+    }
+    binary scan [string range $data 16 23] II width height
+    list $width $height
+}
+
+test spectrum-plot {the known record gives a small 640 by 400 image and its sfdr} -body {
+    set image [file join $work hd3.png]
+    lassign [run_script $tclsh $script [file join $cases sfdr_hd3.txt] $image] code out err
+    list $code $out [png_size $image] [expr {[file size $image] < 60000}]
+} -result [list 0 "sfdr_db = 60" {640 400} 1]
+
+file delete -force $work
+cleanupTests
