@@ -239,7 +239,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 1320 0 0 {name=CBOOST model=cap_mim_m3_1 
 C {lab_pin.sym} 1380 1290 0 0 {name=l154 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1380 1350 0 0 {name=l155 sig_type=std_logic lab=bottom}
 T {1 pf boost capacitor} 1420 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 1320 0 0 {name=CPAD model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 1320 0 0 {name=CPAD model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1740 1290 0 0 {name=l156 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1740 1350 0 0 {name=l157 sig_type=std_logic lab=VSS}
 T {sets the share ratio, gate high level inside 1.56 to 1.90 v} 1780 1260 0 0 0.2 0.2 {}
