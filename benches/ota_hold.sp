@@ -1,6 +1,6 @@
 tatsu ota in its hold configuration
 
-.param stepv=0 av=1 ai=0
+.param stepv=0 av=1 ai=0 cv=0 ci=0
 
 * supplies and bias current
 vddo vddo 0 {vdd}
@@ -10,7 +10,7 @@ vsrc vsrc 0 {vdd}
 iib vsrc ibias {ibias}
 
 xbias ibias pbias nbias vx vocm vcmb vddb vss tatsu_bias
-xota inp_g inn_g outp outn cmc pbias nbias vddo vss tatsu_ota
+xota inp_g inn_g outp outn cmc_ota pbias nbias vddo vss tatsu_ota
 
 * cmfb held in its hold-phase connection
 vp1 p1 0 0
@@ -36,6 +36,11 @@ vmxp jp inn_g 0
 vmxn jn inp_g 0
 iip 0 jp dc 0 ac {ai}
 iin 0 jn dc 0 ac {-ai}
+
+* loop break between the cmfb output and the ota cmc input
+vcv cmc jc dc 0 ac {cv}
+vmc jc cmc_ota 0
+icc 0 jc dc 0 ac {ci}
 
 * differential output offset for the gain at the ends of the swing
 vvod vod 0 0
@@ -92,9 +97,38 @@ let ugf_mhz = ugf_hz/1e6
 let pm_deg = 180 + phase_ugf
 print loop_gain_db ugf_mhz pm_deg
 
+* common-mode loop, voltage then current injection at cmc
+* Below about 100 kHz this T is negative, because the top plates follow the
+* output common mode and close a positive loop through the tail, so only the
+* crossing is read.
+alterparam ai=0
+alterparam cv=1
+reset
+ac dec 20 10 1g
+let tv = -v(cmc)/v(jc)
+set cvplot = $curplot
+alterparam cv=0
+alterparam ci=1
+reset
+ac dec 20 10 1g
+let ti = -i(vcv)/i(vmc)
+let tv = {$cvplot}.tv
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tdb = vdb(t)
+let tph = 180*cph(t)/pi
+meas ac cm_ugf_hz when tdb=0 fall=last
+meas ac cm_phase_ugf find tph when tdb=0 fall=last
+let cm_ugf_mhz = cm_ugf_hz/1e6
+let cm_pm_deg = 180 + cm_phase_ugf
+if cm_pm_deg > 180
+  let cm_pm_deg = cm_pm_deg - 360
+end
+print cm_ugf_mhz cm_pm_deg
+alterparam ci=0
+
 * open-loop gain at the ends of the output swing
 alterparam av=1
-alterparam ai=0
+reset
 alter vvod dc=-0.5
 ac lin 1 100 100
 let gain_low = db((v(outp) - v(outn))/(v(inp_g) - v(inn_g)))
@@ -117,6 +151,9 @@ alter vvod dc=0
 alterparam stepv=0.2
 reset
 option method=gear
+* the default truncation tolerance stalled the first steps below 1 fs at tt
+* and at ff with low resistors
+option trtol=1
 tran 0.5n 1.5u 0.9u 1n
 let vout = v(outp) - v(outn)
 let slope = abs(deriv(vout))

@@ -127,3 +127,7 @@ C {lab_pin.sym} 480 570 0 0 {name=l70 lab=CMC}
 C {lab_pin.sym} 440 600 0 0 {name=l71 lab=P2B}
 C {lab_pin.sym} 480 600 0 0 {name=l72 lab=VDD}
 T {refresh in hold, slow is enough} 500 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 600 0 0 {name=C5 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {lab_pin.sym} 720 570 0 0 {name=l73 lab=CMC}
+C {lab_pin.sym} 720 630 0 0 {name=l74 lab=VSS}
+T {0.3 pF, sets the cm loop gain with the sense capacitors} 760 640 0 0 0.2 0.2 {}

@@ -31,25 +31,25 @@ C {lab_pin.sym} 740 30 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} 700 0 0 0 {name=l11 lab=NBIAS}
 C {lab_pin.sym} 740 0 0 0 {name=l12 lab=VSS}
 T {tail, about 50 uA from nbias, long against drain-voltage error} 760 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 0 0 0 {name=M3 W=95.2 L=3 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 0 0 0 {name=M3 W=47.6 L=1.5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1000 30 0 0 {name=l13 lab=X1}
 C {lab_pin.sym} 1000 -30 0 0 {name=l14 lab=VDD}
 C {lab_pin.sym} 960 0 0 0 {name=l15 lab=VCTL}
 C {lab_pin.sym} 1000 0 0 0 {name=l16 lab=VDD}
-T {load, about 25 uA, gm at most 0.45 gm1} 1020 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 0 0 0 {name=M4 W=95.2 L=3 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {load, about 25 uA, short to keep the vctl pole above the cm crossover} 1020 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 0 0 0 {name=M4 W=47.6 L=1.5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 30 0 0 {name=l17 lab=X2}
 C {lab_pin.sym} 1260 -30 0 0 {name=l18 lab=VDD}
 C {lab_pin.sym} 1220 0 0 0 {name=l19 lab=VCTL}
 C {lab_pin.sym} 1260 0 0 0 {name=l20 lab=VDD}
-T {load, about 25 uA, gm at most 0.45 gm1} 1280 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=M12 W=13.6 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {load, about 25 uA, short to keep the vctl pole above the cm crossover} 1280 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=M12 W=34 L=1.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 30 0 0 {name=l21 lab=VCTL}
 C {lab_pin.sym} 1520 -30 0 0 {name=l22 lab=VDD}
 C {lab_pin.sym} 1480 0 0 0 {name=l23 lab=VCTL}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=VDD}
-T {cm amplifier diode, a seventh of a load} 1540 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=M19 W=13.6 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {cm amplifier diode, 1/1.4 of a load for a fast vctl} 1540 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=M19 W=34 L=1.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l25 lab=CMD}
 C {lab_pin.sym} 220 170 0 0 {name=l26 lab=VDD}
 C {lab_pin.sym} 180 200 0 0 {name=l27 lab=CMD}
@@ -67,42 +67,30 @@ C {lab_pin.sym} 740 230 0 0 {name=l34 lab=CMT}
 C {lab_pin.sym} 700 200 0 0 {name=l35 lab=X2}
 C {lab_pin.sym} 740 200 0 0 {name=l36 lab=VSS}
 T {senses x2, wide for tail headroom} 760 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 200 0 0 {name=M15 W=80 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 200 0 0 {name=M15 W=120 L=0.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1000 170 0 0 {name=l37 lab=VCTL}
 C {lab_pin.sym} 1000 230 0 0 {name=l38 lab=CMT}
-C {lab_pin.sym} 960 200 0 0 {name=l39 lab=VREF}
+C {lab_pin.sym} 960 200 0 0 {name=l39 lab=CMC}
 C {lab_pin.sym} 1000 200 0 0 {name=l40 lab=VSS}
-T {reference side, as wide as m13 and m14 together} 1020 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 200 0 0 {name=M16 W=33.28 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {cmfb input, 1.5 times m13 and m14 to balance at the load current} 1020 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 200 0 0 {name=M16 W=152 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 170 0 0 {name=l41 lab=CMT}
 C {lab_pin.sym} 1260 230 0 0 {name=l42 lab=VSS}
 C {lab_pin.sym} 1220 200 0 0 {name=l43 lab=NBIAS}
 C {lab_pin.sym} 1260 200 0 0 {name=l44 lab=VSS}
-T {cm amplifier tail, 4 % wide for its lower drain voltage} 1280 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 200 0 0 {name=M17 W=42.75 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 230 0 0 {name=l45 lab=VREF}
-C {lab_pin.sym} 1520 170 0 0 {name=l46 lab=VDD}
-C {lab_pin.sym} 1480 200 0 0 {name=l47 lab=PBIAS}
-C {lab_pin.sym} 1520 200 0 0 {name=l48 lab=VDD}
-T {current for the vref diode} 1540 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=M18 W=16 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 370 0 0 {name=l49 lab=VREF}
-C {lab_pin.sym} 220 430 0 0 {name=l50 lab=VSS}
-C {lab_pin.sym} 180 400 0 0 {name=l51 lab=VREF}
-C {lab_pin.sym} 220 400 0 0 {name=l52 lab=VSS}
-T {one finger of m5, so m5 carries eight times its current} 240 440 0 0 0.2 0.2 {}
+T {cm amplifier tail, about 27 uA for the cm loop bandwidth} 1280 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 400 0 0 {name=M5 W=128 L=1 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 370 0 0 {name=l53 lab=OUTP}
 C {lab_pin.sym} 480 430 0 0 {name=l54 lab=VSS}
 C {lab_pin.sym} 440 400 0 0 {name=l55 lab=X1}
 C {lab_pin.sym} 480 400 0 0 {name=l56 lab=VSS}
-T {second stage, about 55 uA near weak inversion for a high gm} 500 440 0 0 0.2 0.2 {}
+T {second stage, the whole output current near weak inversion} 500 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 400 0 0 {name=M6 W=128 L=1 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 370 0 0 {name=l57 lab=OUTN}
 C {lab_pin.sym} 740 430 0 0 {name=l58 lab=VSS}
 C {lab_pin.sym} 700 400 0 0 {name=l59 lab=X2}
 C {lab_pin.sym} 740 400 0 0 {name=l60 lab=VSS}
-T {second stage, about 55 uA near weak inversion for a high gm} 760 440 0 0 0.2 0.2 {}
+T {second stage, the whole output current near weak inversion} 760 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 400 0 0 {name=M7 W=456 L=5 nf=46 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1000 430 0 0 {name=l61 lab=OUTP}
 C {lab_pin.sym} 1000 370 0 0 {name=l62 lab=VDD}
@@ -115,18 +103,6 @@ C {lab_pin.sym} 1260 370 0 0 {name=l66 lab=VDD}
 C {lab_pin.sym} 1220 400 0 0 {name=l67 lab=PBIAS}
 C {lab_pin.sym} 1260 400 0 0 {name=l68 lab=VDD}
 T {output source, about 75 uA, long for gain at the top of the swing} 1280 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 400 0 0 {name=M9 W=20 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 370 0 0 {name=l69 lab=OUTP}
-C {lab_pin.sym} 1520 430 0 0 {name=l70 lab=VSS}
-C {lab_pin.sym} 1480 400 0 0 {name=l71 lab=CMC}
-C {lab_pin.sym} 1520 400 0 0 {name=l72 lab=VSS}
-T {cm sink, a quarter of the output current} 1540 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 600 0 0 {name=M10 W=20 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 570 0 0 {name=l73 lab=OUTN}
-C {lab_pin.sym} 220 630 0 0 {name=l74 lab=VSS}
-C {lab_pin.sym} 180 600 0 0 {name=l75 lab=CMC}
-C {lab_pin.sym} 220 600 0 0 {name=l76 lab=VSS}
-T {cm sink, a quarter of the output current} 240 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 460 600 0 0 {name=R3 W=1 L=1.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 460 570 0 0 {name=l77 lab=X1}
 C {lab_pin.sym} 460 630 0 0 {name=l78 lab=Z1}

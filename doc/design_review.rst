@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began by reading and calculation, without simulation. Each finding below states the case that fails, its severity, the change made to the plan and the bench or run that covers it. Findings R10 and R11 came from a second reading of the plan and were each checked with a short simulation.
+The plan was reviewed before design work began by reading and calculation, without simulation. Each finding below states the case that fails, its severity, the change made to the plan and the bench or run that covers it. Findings R10 and R11 came from a second reading of the plan. R10 was reproduced in a block simulation (6.9 mV at tt) before its fix. R11 was designed out from the start, so the failing gate clamp was not simulated, and the bootdrv bench measures the droop of the driver that was built.
 
 .. list-table::
    :header-rows: 1
@@ -57,3 +57,13 @@ The plan was reviewed before design work began by reading and calculation, witho
      - minor
      - CI budgeted in simulated cycles and runs (about 1500 and 130). The seconds per cycle are measured and kept in the README. The held bench starts from initial conditions and reads an early hold phase.
      - CI run time, recorded in the README
+   * - R10
+     - When track starts, S4 shorts the outputs and the Miller capacitors kick the first-stage outputs apart. The first stage is not reset, so in hold the kick collapses and couples through the drain-side gate charge of the input pair into the floating top plates, about 1.7 % of the previous held output (6.9 mV after a 0.4 V hold). A mismatch run that starts with equal outputs and reads the first hold misses it.
+     - serious
+     - Cross-coupled neutralising capacitors (INP to the second first-stage output, INN to the first) cancel the kick, so no extra switch or clock phase is needed. The held bench reads the fifth hold after four at the same vid.
+     - review_kick row (a +0.4 V sample after four holds at -0.4 V), held_error and held_error_mismatch rows
+   * - R11
+     - A diode clamp hung on a boosted gate keeps conducting after the boost edge and discharges the floating gate by 0.4 to 0.5 V over the phase, and by about 100 mV within the stability window. S1 would then sample with almost no overdrive, and the 10 mV gate guard could never pass.
+     - serious
+     - The clamps act only on the precharge of the boost capacitor in the off phase (top plate held one PMOS drop above VSS, bottom plate lifted to one PMOS drop below VDD), so no clamp conducts from a gate while it is high. The gate level is judged at the end of its phase.
+     - review_gate_level_ss, review_gate_level_ff, review_gate_ceiling and review_gate_droop rows, and the gate guard of the stability bench

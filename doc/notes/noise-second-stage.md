@@ -21,3 +21,14 @@ The estimate comes from benches/noise.tcl at 70 C, with the hold capacitors of a
 Contributions to the OTA term at tt, 70 C, in uVrms per device: M1 and M2 53.8, M5 and M6 48.2, M7 and M8 29.0, M3 and M4 28.5, M9 and M10 27.9, R3 and R4 17.8. At ff the input pair gives 59.0 and M5 and M6 give 51.1.
 
 The first cut gave 226 to 261 uVrms. The noise row (150 uVrms) is still not met. Two terms limit it. The sampled term is 114 to 137 uVrms, because Cin is about 0.63 pF instead of 0.30 pF. The input pair and M5 and M6 give about 100 uVrms together. A 5 pF Miller capacitor lowered the OTA term at tt from 131 to 124 uVrms, but beta times GBW at ss fell to 9.6 MHz and the slew to 7.5 V/us, so 4 pF was kept. With the sampled term at 137 uVrms at ff, the OTA term there would have to fall below 60 uVrms.
+
+## After the CMFB change
+
+M9 and M10 were later removed when CMC moved to the first-stage common-mode amplifier, and M5 and M6 now carry the whole output current. The same bench at 70 C then gives the figures below. The row is still not met, because the sampled term alone is 114 to 137 uVrms and leaves the OTA term less than 61 uVrms at ff.
+
+| Corner | Cs (pF) | Cin (pF) | Sampled (uVrms) | OTA (uVrms) | Total (uVrms) |
+|---|---|---|---|---|---|
+| tt, 1.2 V | 1.000 | 0.624 | 124.4 | 124.0 | 175.7 |
+| ss, 1.1 V | 1.134 | 0.621 | 114.1 | 116.5 | 163.0 |
+| ff, 1.4 V | 0.875 | 0.627 | 136.8 | 132.5 | 190.5 |
+

@@ -1,0 +1,37 @@
+# CMFB loop bandwidth and margin
+
+The common-mode loop runs from CMC through M15, the diode M12 and the loads M3 and M4 into X1 and X2, and on through the Miller integrator to the outputs. The sense and refresh capacitors (0.5 pF per side in hold) close it back onto CMC. Its unity-gain frequency is set by the load current that M15 steers, divided by Cc and scaled by the capacitive divider at CMC. Its second pole is VCTL, at about gm12 over the gate capacitance of M3, M4 and M12.
+
+## Failure: VCTL pole below the crossover
+
+With CMC first moved onto M15, the old first-stage sizes were kept: loads of 95.2/3 um, M12 at a seventh of a load and a 7 uA amplifier tail. M12 then carried 3.5 uA with gm12 of 34 uS into 2.5 pF of gate capacitance, which put the VCTL pole near 2.1 MHz. The loop crossed unity at 4.3 to 4.9 MHz with 16 to 21 degrees of margin in the block .ac bench.
+
+## Fix
+
+The VCTL pole was moved up and the crossover brought down.
+
+| Device | Before | After |
+|---|---|---|
+| M3, M4 (loads) | 95.2/3 um | 47.6/1.5 um, Cgg 0.28 pF |
+| M12, M19 | 13.6/3 um | 34/1.5 um, 1/1.4 of a load |
+| M15 | 80/0.5 um | 120/0.5 um, 1.5 times M13 and M14 |
+| M16 (tail) | 33.28/2 um, 7 uA | 152/2 um, 27 uA |
+| C5 in tatsu_cmfb | none | 0.29 pF from CMC to VSS |
+
+M15 is drawn wider than M13 and M14 together because at the load current it carries about two thirds of the tail. With equal widths the amplifier would balance about 20 mV away from zero (weak-inversion estimate), and that offset appears directly as output common-mode error. The shorter loads quarter the load area, so the load share of the input offset roughly doubles. The worst of the 30 held mismatch samples at ss, 1.1 V, 0 C and vid = 0.4 V rose from 2.57 to 2.94 mV.
+
+## Hazard: negative T at low frequency
+
+Below about 100 kHz the loop gain read at CMC is negative (phase near -180 degrees), and it rises towards -100 degrees by 1 MHz. In hold the top plates follow the output common mode by about 0.75, and through the tail drain conductance of M0 they close a second, positive common-mode loop with a gain above one. The CMFB loop makes the whole stable (one open-loop pole in the right half-plane and one counter-clockwise encirclement). The margin is therefore read only at the crossover, and lowering the crossover far below 4 MHz loses phase instead of gaining it. In track the top plates are held at VX and the positive loop is open.
+
+## Results
+
+Stability bench (schematic of every cell, margins in degrees, unity-gain frequencies in MHz):
+
+| Corner | OTA margin | OTA unity gain | CMFB margin | CMFB unity gain |
+|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 72.4 | 13.5 | 69.7 | 5.80 |
+| ss, 1.1 V, 0 C | 74.4 | 12.9 | 70.8 | 4.49 |
+| ff, 1.4 V, 70 C | 70.0 | 13.8 | 68.9 | 6.43 |
+
+Before the change the OTA read 64.0 degrees at tt and the CMFB loop had no crossing between 3.33 and 80 MHz.
