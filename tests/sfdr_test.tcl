@@ -1,33 +1,7 @@
-package require tcltest
-namespace import ::tcltest::*
-configure {*}$argv
+source [file join [file dirname [file normalize [info script]]] support.tcl]
 
-set root [file dirname [file dirname [file normalize [info script]]]]
 set script [file join $root meas sfdr.tcl]
-set cases [file join $root tests cases]
-set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] tatsu-sfdr-[pid]]
-file mkdir $work
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc run_script {args} {
-    set out [file join $::work stdout.txt]
-    set err [file join $::work stderr.txt]
-    set code 0
-    if {[catch {exec {*}$args > $out 2> $err} message options]} {
-        set status [dict get $options -errorcode]
-        if {[lindex $status 0] ne "CHILDSTATUS"} {
-            error $message
-        }
-        set code [lindex $status 2]
-    }
-    return [list $code [string trim [read_file $out]] [string trim [read_file $err]]]
-}
+set work [work_folder sfdr]
 
 proc sfdr {args} {
     lassign [run_script tclsh $::script {*}$args] code out err
