@@ -50,7 +50,7 @@ The design notes in doc/notes/ record each failure met on the way, with its caus
 
 ## Results
 
-Every figure below comes from the whole circuit with every cell simulated from its schematic (junction areas and estimated wire loads, no extracted layout yet), run one bench at a time with `signoff sim signoff/tatsu.toml BENCH` at the corners of each row. The corners are tt (1.2 V, 27 C), ss (1.1 V, 0 C, high resistance and capacitance) and ff (1.4 V, 70 C, low resistance and capacitance). The worst value sets the result.
+Every figure below comes from the whole circuit with every cell simulated from its schematic (junction areas and estimated wire loads, no extracted layout yet), run one bench at a time with `signoff sim signoff/tatsu.toml BENCH` at the corners of each row. A whole `signoff run` in a clean clone (`bash .ci/run`) gave the same figures. The corners are tt (1.2 V, 27 C), ss (1.1 V, 0 C, high resistance and capacitance) and ff (1.4 V, 70 C, low resistance and capacitance). The worst value sets the result.
 
 | Row | Limit | Worst | Where | Other corners | Status |
 |---|---|---|---|---|---|
@@ -109,4 +109,4 @@ CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs
 
 ## Simulation cost
 
-The first full transient of the whole circuit (the sfdr bench at tt on the schematic, 77 clock cycles, one thread) took 191 s with the machine lightly loaded and 222 s with every core busy, so a simulated clock cycle costs 2.5 to 2.9 s. A whole sign-off run simulates about 1,050 clock cycles in about 125 runs, of which the 90 mismatch runs of the held bench (5 cycles each) are the largest item.
+The first full transient of the whole circuit (the sfdr bench at tt on the schematic, 77 clock cycles, one thread) took 191 s with the machine lightly loaded and 222 s with every core busy, so a simulated clock cycle costs 2.5 to 2.9 s. A whole sign-off run simulates about 1,050 clock cycles in about 125 runs, of which the 90 mismatch runs of the held bench (5 cycles each) are the largest item. The clean-clone `bash .ci/run` took 16 minutes on 8 cores, 8 of them in the spec check and under 1 in the planted fault.
