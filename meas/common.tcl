@@ -27,6 +27,24 @@ proc read_text {path} {
     return $text
 }
 
+# the non-blank lines of a record file as {line_number fields}, each with exactly count fields
+proc read_records {path count layout} {
+    set records {}
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $count} {
+            error "$path:$number: expected $layout, got '[string trim $line]'"
+        }
+        lappend records [list $number $fields]
+    }
+    return $records
+}
+
 # plain decimal numbers only, so nan, inf and hex never pass
 proc parse_number {text} {
     if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
@@ -56,16 +74,8 @@ proc print_figure {name value} {
 proc read_samples {path} {
     set times {}
     set values {}
-    set number 0
-    foreach line [split [read_text $path] \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2} {
-            error "$path:$number: expected 'time value', got '[string trim $line]'"
-        }
+    foreach record [read_records $path 2 "'time value'"] {
+        lassign $record number fields
         if {[catch {
             lappend times [parse_number [lindex $fields 0]]
             lappend values [parse_number [lindex $fields 1]]

@@ -23,16 +23,8 @@ proc complex_multiply {a b} {
 
 proc read_tones {path} {
     set tones {}
-    set number 0
-    foreach line [split [read_text $path] \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 9} {
-            error "$path:$number: expected 9 fields (frequency, then vx vy ix iy as real and imaginary parts), got [llength $fields]"
-        }
+    foreach record [read_records $path 9 "9 fields (frequency, then vx vy ix iy as real and imaginary parts)"] {
+        lassign $record number fields
         if {[catch {
             set row {}
             foreach field $fields {

@@ -7,16 +7,8 @@ set droop_limit_mv 10.0
 # lines of run, gate and movement in mV, returned as {worst run gate}
 proc read_droop {path} {
     set worst ""
-    set number 0
-    foreach line [split [read_text $path] \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 3} {
-            error "$path:$number: expected 'run gate millivolts', got '[string trim $line]'"
-        }
+    foreach record [read_records $path 3 "'run gate millivolts'"] {
+        lassign $record number fields
         lassign $fields run gate text
         if {[catch {parse_number $text} movement]} {
             error "$path:$number: $movement"
