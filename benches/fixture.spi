@@ -1,21 +1,6 @@
-* common testbench fixture: supply, clock, bias current, device under test and adc load
-* the deck defines the supply source vdd and the ideal input nodes inps and inns
+* common testbench fixture: the bench sources and loads around the whole top level
 
+.include benches/sources.spi
 .include spice/tatsu.spice
 
-* clock high for track, first hold from 0.5/fclk
-vclk clks 0 pulse({vdd} 0 {0.5/fclk} 1n 1n {0.5/fclk-1n} {1/fclk})
-
-* source impedances
-rclk clks clk 50
-rinp inps inp 100
-rinn inns inn 100
-
-* bias current into the ibias diode
-ibias 0 ibias {ibias}
-
 xdut vdd 0 clk ibias inp inn outp outn tatsu
-
-* adc sampling capacitors, 1 pF each, bottom plate to ground
-xcadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mult=1
-xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mult=1

@@ -1,13 +1,6 @@
-# Differential output noise of the track-and-hold at the run's corner and
-# temperature, estimated from .noise of the OTA in hold and the sampled kT/C.
-
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root meas common.tcl]
 source [file join $root meas noise_sum.tcl]
-
-proc fail {message} {
-    puts stderr "noise: $message"
-    exit 1
-}
 
 proc environment {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {

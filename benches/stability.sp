@@ -4,16 +4,7 @@ vdd vdd 0 {vdd}
 vinp inps 0 {vicm}
 vinn inns 0 {vicm}
 
-* clock high for track, first hold from 0.5/fclk
-vclk clks 0 pulse({vdd} 0 {0.5/fclk} 1n 1n {0.5/fclk-1n} {1/fclk})
-
-* source impedances
-rclk clks clk 50
-rinp inps inp 100
-rinn inns inn 100
-
-* bias current into the ibias diode
-ibias 0 ibias {ibias}
+.include benches/sources.spi
 
 * the cells wired as in the top level, with both loops broken
 xclock clk p1 p1b p1e p1eb p2 p2b vdd 0 tatsu_clkgen
@@ -22,11 +13,7 @@ xota ota_inp ota_inn outp outn cmc_ota pbias nbias vdd 0 tatsu_ota
 xcmfb outp outn cmc vocm vcmb p1 p1b p2 p2b vdd 0 tatsu_cmfb
 xbias ibias pbias nbias vx vocm vcmb vdd 0 tatsu_bias
 
-* adc sampling capacitors, 1 pF each, bottom plate to ground
-xcadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mult=1
-xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mult=1
-
-* window in hold phase 12, 300 ns from 150 ns after it starts
+* window in hold phase 6, 300 ns from 150 ns after it starts
 * early hold phases are not normal ones, because the output common mode
 * settles over several cycles after power-up
 .param hold_phase=6 hold_start={(hold_phase-0.5)/fclk}

@@ -1,6 +1,3 @@
-# Arithmetic of the noise estimate: SPICE numbers, the sampled kT/C term,
-# integration of an output noise density, and the sum of the parts.
-
 set boltzmann 1.380649e-23
 
 proc spice_number {text} {

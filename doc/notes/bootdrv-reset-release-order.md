@@ -13,3 +13,5 @@ MRESET switched off a fraction of a nanosecond before MCHARGE. The 30 uA still f
 ## Fix
 
 MRESET is released three gate delays after MCHARGE (M21 to M26).
+
+The figures in this note come from development runs of the bootdrv bench (the clock generator and the three drivers with their switch loads) on the schematic, with the nominal resistor and capacitor models of the kit.

@@ -13,3 +13,5 @@ At ss, 1.1 V the driving inverter had a higher resistance than the delay resisto
 ## Fix
 
 The capacitor is 55 fF, the resistor 65 kohm, and the driving inverter has twice the width. The gaps are now 3.1 ns at ff, 1.4 V, 70 C and 4.9 ns at ss, 1.1 V, 0 C, and P1E falls 3.5 to 7.3 ns before P1.
+
+The figures in this note come from development runs of the bootdrv bench (the clock generator and the three drivers with their switch loads) on the schematic, with the nominal resistor and capacitor models of the kit.

@@ -9,3 +9,5 @@ The first cut refreshed in track. In track the outputs are shorted and the first
 ## Fix
 
 With the refresh in hold, the charge on the sense capacitors converges to the value that the OTA needs in hold, and the track phase no longer sets it. The held common mode no longer depends on the input.
+
+The figures in this note come from the OTA hold block bench (benches/ota_hold.sp) with the CMFB clocked, on the schematic at tt.
