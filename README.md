@@ -50,21 +50,21 @@ The design notes in doc/notes/ record each failure met on the way, with its caus
 
 ## Results
 
-Every figure below comes from the whole circuit with every cell simulated from its schematic (junction areas and estimated wire loads, no extracted layout yet), run one bench at a time with `signoff sim signoff/tatsu.toml BENCH` at the corners of each row. A whole `signoff run` in a clean clone (`bash .ci/run`) gave the same figures. The corners are tt (1.2 V, 27 C), ss (1.1 V, 0 C, high resistance and capacitance) and ff (1.4 V, 70 C, low resistance and capacitance). The worst value sets the result.
+Every figure below comes from the whole circuit with every cell simulated from its schematic (junction areas and estimated wire loads, no extracted layout yet), from the whole `signoff run signoff/tatsu.toml` of a clean-clone `bash .ci/run` on the design as of commit cc400b2. The corners are tt (1.2 V, 27 C), ss (1.1 V, 0 C, high resistance and capacitance) and ff (1.4 V, 70 C, low resistance and capacitance). The worst value sets the result.
 
 | Row | Limit | Worst | Where | Other corners | Status |
 |---|---|---|---|---|---|
 | function_tt, held error, 16 samples of a sine at fclk/16 | at most 4 mV | 0.39 mV | tt | | met |
-| function | at most 4 mV | 1.11 mV | ss | 0.39 (tt) | met |
-| sfdr, 0.8 Vppd at 31/64 fclk, 64 held samples | at least 58 dB | 77.0 dB | ss | 84.2 (tt), 78.8 (ff) | met on the schematic |
-| sfdr_stretch | at least 66 dB at tt | 84.2 dB | tt | | met (stretch) |
+| function | at most 4 mV | 1.11 mV | ss | 0.39 (tt), 0.74 (ff) | met |
+| sfdr, 0.8 Vppd at 31/64 fclk, 64 held samples | at least 58 dB | 77.0 dB | ss | 83.9 (tt), 77.9 (ff) | met on the schematic |
+| sfdr_stretch | at least 66 dB at tt | 83.9 dB | tt | | met (stretch) |
 | supply_current | at most 400 uA at tt | 257 uA | tt | | met |
 | held_error, vid of -0.4, 0 and 0.4 V | at most 4 mV | 1.15 mV | ss, -0.4 V | 0.29 (tt), 0.51 (ff) | met |
-| held_error_mismatch, 30 seeds | at most 4 mV | 2.95 mV | ss, -0.4 V, seed 13 | sigma 0.83 mV | met |
+| held_error_mismatch, 30 seeds | at most 4 mV | 3.85 mV | ss, 0.4 V, seed 11 | next worst 3.70 and 3.63 mV | met, with little margin |
 | pm_ota, differential loop in hold | at least 55 deg | 70.0 deg at 13.8 MHz | ff | 72.4 (tt), 74.4 (ss) | met |
 | pm_cmfb, common-mode loop in hold | at least 55 deg | 68.9 deg at 6.4 MHz | ff | 69.6 (tt), 70.8 (ss) | met |
 | noise at 70 C, an estimate from .noise and kT/C analysis | at most 150 uVrms | 190 uVrms | ff | 176 (tt), 163 (ss) | not met |
-| overstress, any terminal pair at 1.4 V | at most 1.95 V | 1.921 V | ss (MTOP gate to source in the G1E driver) | 1.791 (tt), 1.712 (ff) | met |
+| overstress, any terminal pair at 1.4 V | at most 1.95 V | 1.921 V | ss (MTOP gate to source in the G1E driver) | 1.791 (tt), 1.724 (ff) | met |
 | startup after a 1 us ramp | at most 10 cycles | 1 cycle | every corner | | met |
 | model_agreement | at most 3 dB | | | | no model yet |
 
@@ -80,7 +80,7 @@ The project adds rows of its own for the cases of doc/design_review.rst, from th
 | review_gate_droop, G2 from 150 to 450 ns of hold | at most 10 mV | 0.28 mV | tt | met |
 | review_kick, +0.4 V after four holds at -0.4 V | at most 4 mV | 1.06 mV | ff | met |
 
-The noise estimate at ff splits into 137 uVrms of sampled noise, 2kT(Cs + Cp + Cin)/Cs^2 with Cs of 0.87 pF at low capacitance and Cin of 0.63 pF, and 132 uVrms from the OTA. Its open items, and every part of the specification not built yet, are listed in signoff/pending. The SFDR record at tt gives this spectrum (doc/sfdr_tt.png, from `make sfdr CORNER=tt` on the schematic):
+The noise estimate at ff splits into 137 uVrms of sampled noise, 2kT(Cs + Cp + Cin)/Cs^2 with Cs of 0.87 pF at low capacitance and Cin of 0.63 pF, and 132 uVrms from the OTA. Its open items, and every part of the specification not built yet, are listed in signoff/pending. The margin of the mismatch row is thin, and its worst sample depends on the order in which the netlist draws its mismatch (doc/notes/bench-mismatch-draw-order.md). The SFDR record at tt of that run gives this spectrum (doc/sfdr_tt.png, drawn by meas/spectrum_plot.tcl from its held samples, as `make sfdr CORNER=tt` does):
 
 ![Spectrum of the held samples at tt](doc/sfdr_tt.png)
 
