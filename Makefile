@@ -5,7 +5,7 @@ CORNER ?= tt
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists test check signoff sim sfdr driver-window clean
+.PHONY: all netlists test check signoff sim sfdr driver-window crossed crossed-runs clean
 
 all: netlists
 
@@ -36,6 +36,31 @@ sfdr: netlists
 driver-window: netlists
 	signoff sim $(CONFIG) bootdrv --corner ss --at vdd=1.1,1.4
 	signoff sim $(CONFIG) bootdrv --corner ff
+
+# crossed corners, outside CI: each block's shortest bench at each crossing, then their table
+CROSSED_CONFIG := signoff/crossed/tatsu_crossed.toml
+CROSSED_POINTS := ss-1.4 ff-1.1 ss_rclow-1.1 ff_rchigh-1.4 ff_rchigh-1.1 ss_rclow-1.4
+CROSSED_RUNS := $(foreach bench,bootdrv startup function stability held noise,$(CROSSED_POINTS:%=$(bench)-%)) \
+	overstress-ss-1.4 overstress-ss_rclow-1.4 overstress-ff_rchigh-1.4
+
+crossed: netlists
+	rm -rf build/crossed
+	$(MAKE) -j 2 crossed-runs
+	tclsh meas/crossed_table.tcl doc/crossed_corners.md $(CROSSED_RUNS:%=build/crossed/%)
+
+crossed-runs: $(CROSSED_RUNS:%=build/crossed/%/command)
+
+# a run is named bench-corner-vdd, and two run at once on one core each.
+# signoff sim exits 1 on a missed row, so its status goes to the log and the table reads the rows.
+crossed_words = $(subst -, ,$*)
+crossed_command = signoff sim $(CROSSED_CONFIG) $(word 1,$(crossed_words)) --corner $(word 2,$(crossed_words)) --at vdd=$(word 3,$(crossed_words)) --out build/crossed/$* -j 1
+
+build/crossed/%/command:
+	@mkdir -p build/crossed
+	$(crossed_command) > build/crossed/$*.log 2>&1; echo "exit $$?" >> build/crossed/$*.log
+	@mkdir -p build/crossed/$*
+	mv build/crossed/$*.log build/crossed/$*/sim.log
+	echo '$(crossed_command)' > $@
 
 clean:
 	rm -rf build

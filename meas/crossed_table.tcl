@@ -1,0 +1,176 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+package require csv
+
+set blocks {
+    bootdrv "clock generator and drivers"
+    held "core and OTA in hold"
+    function "whole function"
+    stability "loops"
+    startup "start-up"
+    noise "noise estimate at 70 C"
+    overstress "overstress at 1.4 V"
+}
+
+# the one command line that made the run, as {command bench corner supply}
+proc read_command {folder} {
+    set path [file join $folder command]
+    set lines [split [string trim [read_text $path]] \n]
+    set command [lindex $lines 0]
+    if {[llength $lines] != 1 || ![regexp {^signoff sim \S+ (\w+) --corner (\w+) .*--at vdd=(\S+)} $command -> bench corner vdd]} {
+        error "$path: expected one signoff sim line with --corner and --at vdd, got '[lindex $lines 0]'"
+    }
+    return [list $command $bench $corner [parse_number $vdd]]
+}
+
+# cells of one table line; an escaped bar belongs to its cell
+proc table_cells {line} {
+    set line [string map {\\| \x01} [string trim $line]]
+    if {![regexp {^\|(.*)\|$} $line -> inner]} {
+        return {}
+    }
+    set cells {}
+    foreach cell [split $inner |] {
+        lappend cells [string map {\x01 |} [string trim $cell]]
+    }
+    return $cells
+}
+
+# rows of spec/table.md as {name limit worst unit where status}
+proc read_table {folder} {
+    set path [file join $folder spec table.md]
+    set lines [split [string trim [read_text $path]] \n]
+    if {[lindex $lines 0] ne "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+            || [lindex $lines 1] ne "|---|---|---|---|---|---|---|---|"} {
+        error "$path: not a table of rows"
+    }
+    set rows {}
+    set number 2
+    foreach line [lrange $lines 2 end] {
+        incr number
+        set cells [table_cells $line]
+        lassign $cells name limit worst unit where least greatest status
+        if {[llength $cells] != 8 || $name eq ""
+                || ![regexp {^(at least \S+|at most \S+|at least \S+, at most \S+)$} $limit]
+                || ![regexp {^(met|missed)( on the schematic)?$|^not measured$} $status]
+                || ($worst eq "") != ($status eq "not measured")} {
+            error "$path:$number: garbled row '$line'"
+        }
+        if {$worst ne ""} {
+            parse_number $worst
+        }
+        lappend rows [list $name $limit $worst $unit $where $status]
+    }
+    if {![llength $rows]} {
+        error "$path holds no row"
+    }
+    return $rows
+}
+
+# row names of spec/values.csv, each with the netlists its values came from
+proc read_values {folder} {
+    set path [file join $folder spec values.csv]
+    set lines [split [string trim [read_text $path]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path: not a table of values"
+    }
+    set netlists [dict create]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [csv::split $line]
+        if {[llength $fields] != 5 || [catch {parse_number [lindex $fields 2]}]} {
+            error "$path:$number: garbled line '$line'"
+        }
+        dict lappend netlists [lindex $fields 0] [lindex $fields 4]
+    }
+    return $netlists
+}
+
+# a row named for a process holds only at the corners of that process
+proc applies {name corner} {
+    if {[regexp {_(ss|ff|tt)$} $name -> process]} {
+        return [string match $process* $corner]
+    }
+    return 1
+}
+
+proc run_line {folder} {
+    global blocks
+    lassign [read_command $folder] command bench corner vdd
+    set rows [read_table $folder]
+    set netlists [read_values $folder]
+
+    set figures {}
+    set missed {}
+    set unmeasured {}
+    foreach row $rows {
+        lassign $row name limit worst unit where status
+        if {$status ne "not measured" && ![dict exists $netlists $name]} {
+            error "$folder: row $name is in table.md but not in values.csv"
+        }
+        if {[dict exists $netlists $name] && [lsort -unique [dict get $netlists $name]] ne "schematic"} {
+            error "$folder: row $name has values from another netlist than the schematic"
+        }
+        if {![applies $name $corner]} {
+            continue
+        }
+        if {$status eq "not measured"} {
+            lappend unmeasured $name
+            lappend figures "$name not measured ($limit)"
+            continue
+        }
+        if {[string match missed* $status]} {
+            lappend missed $name
+        }
+        lappend figures "[string trim "$name $worst $unit"] ($limit)"
+    }
+
+    set verdict met
+    if {[llength $unmeasured]} {
+        set verdict "not measured: [join $unmeasured {, }]"
+    } elseif {[llength $missed]} {
+        set verdict "missed: [join $missed {, }]"
+    }
+    set block [expr {[dict exists $blocks $bench] ? [dict get $blocks $bench] : $bench}]
+    set cells [list [file tail $folder] $block $bench $corner [format "%.2f V" $vdd] [join $figures ", "] $verdict]
+    return [list $cells $command]
+}
+
+proc table_line {cells} {
+    set escaped [lmap cell $cells {string map {| \\|} $cell}]
+    return "| [join $escaped { | }] |"
+}
+
+proc main {arguments} {
+    if {[llength $arguments] < 2} {
+        error "usage: crossed_table.tcl output.md run_folder ?run_folder ...?"
+    }
+    set folders [lassign $arguments output]
+
+    set results {}
+    set commands {}
+    foreach folder $folders {
+        if {[catch {run_line $folder} line]} {
+            error "$folder: $line"
+        }
+        lassign $line cells command
+        lappend results [table_line $cells]
+        lappend commands [table_line [list [lindex $cells 0] "`$command`"]]
+    }
+
+    set text "# Crossed corners\n\n"
+    append text "This table was written by meas/crossed_table.tcl from the [llength $folders] runs of signoff sim listed under Commands, and every figure in it is from the schematic. "
+    append text "Each figure is the worst of its run, followed by its limit, and a row whose name ends in a process (such as gate_level_ss) is judged only at the corners of that process.\n\n"
+    append text "## Results\n\n"
+    append text "| Run | Block | Bench | Corner | Supply | Figures | Status |\n|---|---|---|---|---|---|---|\n"
+    append text [join $results \n]\n\n
+    append text "## Commands\n\n"
+    append text "| Run | Command |\n|---|---|\n"
+    append text [join $commands \n]\n
+
+    set channel [open $output w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+run_main {main $argv}
