@@ -1,4 +1,4 @@
-CELLS := tatsu_clkgen tatsu_core tatsu_ota tatsu_cmfb tatsu_bias
+CELLS := tatsu_clkgen tatsu_boostrail tatsu_core tatsu_ota tatsu_cmfb tatsu_bias
 XSCHEMRC := cells/xschemrc
 CONFIG := signoff/tatsu.toml
 CORNER ?= tt
@@ -32,10 +32,11 @@ sfdr: netlists
 	signoff sim $(CONFIG) sfdr --corner $(CORNER)
 	tclsh meas/spectrum_plot.tcl build/signoff/tatsu.sim.sfdr/spec/sfdr/$(CORNER)/held_samples.txt doc/sfdr_$(CORNER).png
 
-# boosted gate levels at the three points of the gate-drive window
+# boosted gate levels at the five points of the gate-drive window
 driver-window: netlists
 	signoff sim $(CONFIG) bootdrv --corner ss --at vdd=1.1,1.4
-	signoff sim $(CONFIG) bootdrv --corner ff
+	signoff sim signoff/crossed/tatsu_crossed.toml bootdrv --corner ss_rclow
+	signoff sim $(CONFIG) bootdrv --corner ff --at vdd=1.1,1.4
 
 clean:
 	rm -rf build

@@ -7,16 +7,21 @@ rclk clock_source clk 50
 
 xclk clk p1 p1b p1e p1eb p2 p2b vdd 0 tatsu_clkgen
 
+* bias current into a copy of the ibias diode of tatsu_bias, which feeds the rail
+iibias vdd ibias {ibias}
+xibias ibias ibias 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+xrail ibias rail vdd 0 tatsu_boostrail
+
 * the core itself is the driver load: its switches see their highest passed levels
 vpass075 pass075 0 0.75
 vpass065 pass065 0 0.65
 vpass055 pass055 0 0.55
-xcore pass075 pass075 topp topn pass055 pass055 pass065 p1 p1b p1e p1eb p2 p2b vdd 0 tatsu_core
+xcore pass075 pass075 topp topn pass055 pass055 pass065 p1 p1b p1e p1eb p2 p2b rail vdd 0 tatsu_core
 
 .tran 0.05n 4.03u
 
 .control
-save xcore.g1 xcore.g1e xcore.g2 vdd i(vdd)
+save xcore.g1 xcore.g1e xcore.g2 xcore.g1_dummy xcore.g1e_dummy xcore.g2_dummy rail vdd i(vdd)
 run
 
 * the fourth cycle is read: track from 3.01 us, hold from 3.51 us, next track at 4.01 us
@@ -41,6 +46,12 @@ meas tran g2_level min v(xcore.g2) from=g2_settled to=4.009u
 meas tran g1_peak max v(xcore.g1) from=0 to=4.03u
 meas tran g1e_peak max v(xcore.g1e) from=0 to=4.03u
 meas tran g2_peak max v(xcore.g2) from=0 to=4.03u
+meas tran dummy_peak_g1 max v(xcore.g1_dummy) from=0 to=4.03u
+meas tran dummy_peak_g1e max v(xcore.g1e_dummy) from=0 to=4.03u
+meas tran dummy_peak_g2 max v(xcore.g2_dummy) from=0 to=4.03u
+meas tran rail_end find v(rail) at=4.009u
+meas tran rail_min min v(rail) from=3u to=4.03u
+meas tran rail_max max v(rail) from=3u to=4.03u
 
 let g2_early = g2_rise + 150n
 let g2_late = g2_rise + 450n
@@ -67,6 +78,9 @@ let g1_high_min_v = g1_level
 let g1e_high_min_v = g1e_level
 let g2_high_min_v = g2_level
 let gate_high_max_v = max(max(g1_peak, g1e_peak), g2_peak)
+let dummy_high_max_v = max(max(dummy_peak_g1, dummy_peak_g1e), dummy_peak_g2)
+let rail_v = rail_end
+let rail_dip_mv = 1000*(rail_max - rail_min)
 let gate_high_min_v = min(min(g1_level, g1e_level), g2_level)
 let g2_droop_mv = 1000*abs(g2_at_early - g2_at_late)
 let early_ns = 1e9*(g1_fall - g1e_fall)
@@ -90,5 +104,8 @@ print nonoverlap_min_ns
 print hold_ns
 print edge_max_ns
 print idd_ua
+print dummy_high_max_v
+print rail_v
+print rail_dip_mv
 .endc
 .end

@@ -8,10 +8,11 @@ vinn inns 0 {vicm}
 
 * the cells wired as in the top level, with both loops broken
 xclock clk p1 p1b p1e p1eb p2 p2b vdd 0 tatsu_clkgen
-xcore inp inn topp topn outp outn vx p1 p1b p1e p1eb p2 p2b vdd 0 tatsu_core
+xcore inp inn topp topn outp outn vx p1 p1b p1e p1eb p2 p2b rail vdd 0 tatsu_core
 xota ota_inp ota_inn outp outn cmc_ota pbias nbias vdd 0 tatsu_ota
 xcmfb outp outn cmc vocm vcmb p1 p1b p2 p2b vdd 0 tatsu_cmfb
 xbias ibias pbias nbias vx vocm vcmb vdd 0 tatsu_bias
+xrail ibias rail vdd 0 tatsu_boostrail
 
 * window in hold phase 6, 300 ns from 150 ns after it starts
 * early hold phases are not normal ones, because the output common mode

@@ -17,26 +17,33 @@ C {ipin.sym} -400 360 0 0 {name=p_P1E lab=P1E}
 C {ipin.sym} -400 400 0 0 {name=p_P1EB lab=P1EB}
 C {ipin.sym} -400 440 0 0 {name=p_P2 lab=P2}
 C {ipin.sym} -400 480 0 0 {name=p_P2B lab=P2B}
-C {iopin.sym} -400 520 0 0 {name=p_VDD lab=VDD}
-C {iopin.sym} -400 560 0 0 {name=p_VSS lab=VSS}
+C {iopin.sym} -400 520 0 0 {name=p_RAIL lab=RAIL}
+C {iopin.sym} -400 560 0 0 {name=p_VDD lab=VDD}
+C {iopin.sym} -400 600 0 0 {name=p_VSS lab=VSS}
 C {tatsu_bootdrv.sym} 200 0 0 0 {name=XG1}
 C {lab_pin.sym} 110.0 -20.0 0 0 {name=l1 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 110.0 20.0 0 0 {name=l2 sig_type=std_logic lab=P1B}
-C {lab_pin.sym} 290.0 0.0 0 0 {name=l3 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 290 -20 0 0 {name=l3 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 290 20 0 0 {name=l3b sig_type=std_logic lab=G1_dummy}
+C {lab_pin.sym} 160 -70 0 0 {name=l3r sig_type=std_logic lab=RAIL}
 C {lab_pin.sym} 200.0 -70.0 0 0 {name=l4 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 200.0 70.0 0 0 {name=l5 sig_type=std_logic lab=VSS}
 T {g1 drives s1 and s4} 320 -10 0 0 0.2 0.2 {}
 C {tatsu_bootdrv.sym} 200 300 0 0 {name=XG1E}
 C {lab_pin.sym} 110.0 280.0 0 0 {name=l6 sig_type=std_logic lab=P1E}
 C {lab_pin.sym} 110.0 320.0 0 0 {name=l7 sig_type=std_logic lab=P1EB}
-C {lab_pin.sym} 290.0 300.0 0 0 {name=l8 sig_type=std_logic lab=G1E}
+C {lab_pin.sym} 290 280 0 0 {name=l8 sig_type=std_logic lab=G1E}
+C {lab_pin.sym} 290 320 0 0 {name=l8b sig_type=std_logic lab=G1E_dummy}
+C {lab_pin.sym} 160 230 0 0 {name=l8r sig_type=std_logic lab=RAIL}
 C {lab_pin.sym} 200.0 230.0 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 200.0 370.0 0 0 {name=l10 sig_type=std_logic lab=VSS}
 T {g1e drives s2, which opens first} 320 290 0 0 0.2 0.2 {}
 C {tatsu_bootdrv.sym} 200 600 0 0 {name=XG2}
 C {lab_pin.sym} 110.0 580.0 0 0 {name=l11 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 110.0 620.0 0 0 {name=l12 sig_type=std_logic lab=P2B}
-C {lab_pin.sym} 290.0 600.0 0 0 {name=l13 sig_type=std_logic lab=G2}
+C {lab_pin.sym} 290 580 0 0 {name=l13 sig_type=std_logic lab=G2}
+C {lab_pin.sym} 290 620 0 0 {name=l13b sig_type=std_logic lab=G2_dummy}
+C {lab_pin.sym} 160 530 0 0 {name=l13r sig_type=std_logic lab=RAIL}
 C {lab_pin.sym} 200.0 530.0 0 0 {name=l14 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 200.0 670.0 0 0 {name=l15 sig_type=std_logic lab=VSS}
 T {g2 drives s3} 320 590 0 0 0.2 0.2 {}
@@ -150,3 +157,33 @@ C {capa.sym} 1600 1400 0 0 {name=CWOUTN m=1 value=20f footprint=1206 device="cer
 C {lab_pin.sym} 1600 1370 0 0 {name=l76 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1600 1430 0 0 {name=l77 sig_type=std_logic lab=VSS}
 T {output route to the ota and adc, estimated} 1630 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 0 0 0 {name=MDUMG1 W=36 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2320 -30 0 0 {name=l201 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2280 0 0 1 {name=l202 sig_type=std_logic lab=G1_dummy}
+C {lab_pin.sym} 2320 30 0 0 {name=l203 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2320 0 0 0 {name=l204 sig_type=std_logic lab=VSS}
+T {dummy load of g1b, s1p, s1n, s4 and the gate line} 2340 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 150 0 0 {name=MDUMG1E W=36 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2320 120 0 0 {name=l205 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2280 150 0 1 {name=l206 sig_type=std_logic lab=G1E_dummy}
+C {lab_pin.sym} 2320 180 0 0 {name=l207 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2320 150 0 0 {name=l208 sig_type=std_logic lab=VSS}
+T {dummy load of g1eb, as on g1} 2340 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 300 0 0 {name=MDUMG2 W=36 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2320 270 0 0 {name=l209 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2280 300 0 1 {name=l210 sig_type=std_logic lab=G2_dummy}
+C {lab_pin.sym} 2320 330 0 0 {name=l211 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2320 300 0 0 {name=l212 sig_type=std_logic lab=VSS}
+T {dummy load of g2b, as on g1} 2340 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 450 0 0 {name=MPADG1E W=12 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2320 420 0 0 {name=l213 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2280 450 0 1 {name=l214 sig_type=std_logic lab=G1E}
+C {lab_pin.sym} 2320 480 0 0 {name=l215 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2320 450 0 0 {name=l216 sig_type=std_logic lab=VSS}
+T {pads g1e to the g1 load, equal boosted levels} 2340 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 600 0 0 {name=MPADG2 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2320 570 0 0 {name=l217 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2280 600 0 1 {name=l218 sig_type=std_logic lab=G2}
+C {lab_pin.sym} 2320 630 0 0 {name=l219 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2320 600 0 0 {name=l220 sig_type=std_logic lab=VSS}
+T {pads g2 to the g1 load, equal boosted levels} 2340 540 0 0 0.2 0.2 {}
