@@ -24,11 +24,12 @@ vpass065 pass065 0 0.65
 vpass055 pass055 0 0.55
 xcore pass075 pass075 topp topn pass055 pass055 pass065 p1 p1b p1e p1eb p2 p2b rail vdd 0 tatsu_core
 
-* the step is left to the integrator, which runs long steps through the idle stretch
-.tran 0.05n 1028.6u
+* a step bound above the print step lets the integrator take long steps through the idle stretch,
+* so the normal cycle before it is measured in the same run for comparison
+.tran 0.05n 1028.6u 0 0.5u
 
 .control
-save xcore.g1 xcore.g1e xcore.g2 xcore.g1_dummy xcore.g1e_dummy xcore.g2_dummy rail
+save xcore.g1 xcore.g1e xcore.g2 xcore.g1_dummy xcore.g1e_dummy xcore.g2_dummy rail vdd
 run
 
 * normal track phase from 2.01 us, first track phase after the idle stretch from 1027.01 us

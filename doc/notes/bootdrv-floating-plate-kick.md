@@ -15,3 +15,5 @@ The nand that drives MKICK released the bottom plate one gate delay before MRESE
 The nand pull-ups (M11, M12) are minimum width, so kick_n rises slowly and MRESET holds the bottom plate before MKICK lets go. CPAD, which MTOP ties to the top plate during the on phase, more than doubles the capacitance of the pair to ground. The overshoot is now below 3 mV, and the largest pair on MTOP is 1.875 V at ss, 1.4 V, 0 C.
 
 The figures in this note come from development runs of the bootdrv bench (the clock generator and the three drivers with their switch loads) on the schematic, with the nominal resistor and capacitor models of the kit.
+
+This driver was later replaced by the differential bootstrapped inverter (see the note on the boost rail diode spread).

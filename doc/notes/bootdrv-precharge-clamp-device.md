@@ -15,3 +15,5 @@ The clamps end the off phase in a tail of a few tens of nanoamperes, where a low
 Both clamps are single pfet_01v8 drops (W 0.84, L 1), whose narrow-width threshold gives 1.0 to 1.1 V at ss and 0 C and about 0.95 V at ff and 70 C. Longer channels lower the corner spread but make the level depend on where the tail starts, which moves it with the supply (see the note on clamp tails and the supply).
 
 The figures in this note come from development runs of the bootdrv bench (the clock generator and the three drivers with their switch loads) on the schematic, with the nominal resistor and capacitor models of the kit.
+
+This driver was later replaced by the differential bootstrapped inverter (see the note on the boost rail diode spread).

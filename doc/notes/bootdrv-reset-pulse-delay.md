@@ -11,3 +11,5 @@ The first delay was a chain of long-channel inverters (W 0.42, L 4). At ss, 1.1 
 The RC delay varies by less than 2 times over the corners instead of more than 10 times. The pulse is 40 ns at ss, 1.1 V, 0 C and 23 ns at ff, 1.4 V, 70 C, and MGUARD is 8 um wide.
 
 The figures in this note come from development runs of the bootdrv bench (the clock generator and the three drivers with their switch loads) on the schematic, with the nominal resistor and capacitor models of the kit.
+
+This driver was later replaced by the differential bootstrapped inverter (see the note on the boost rail diode spread).

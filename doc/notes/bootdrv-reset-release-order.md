@@ -15,3 +15,5 @@ MRESET switched off a fraction of a nanosecond before MCHARGE. The 30 uA still f
 MRESET is released three gate delays after MCHARGE (M21 to M26).
 
 The figures in this note come from development runs of the bootdrv bench (the clock generator and the three drivers with their switch loads) on the schematic, with the nominal resistor and capacitor models of the kit.
+
+This driver was later replaced by the differential bootstrapped inverter (see the note on the boost rail diode spread).

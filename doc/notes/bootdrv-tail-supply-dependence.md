@@ -13,3 +13,5 @@ L 1 is the compromise. The share ratio is set with a 0.15 pF padding capacitor o
 A bias current would make the clamp levels independent of the tails, at the cost of a bias port on the cell.
 
 The figures in this note come from development runs of the bootdrv bench on the schematic, with the nominal resistor and capacitor models of the kit. The padding capacitor was later reduced to 0.133 pF for the low-capacitance corner (see the note on the gate level at ff), and the levels that the sign-off tool measures now are in the README.
+
+This driver was later replaced by the differential bootstrapped inverter (see the note on the boost rail diode spread).
