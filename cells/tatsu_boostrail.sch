@@ -21,19 +21,19 @@ C {lab_pin.sym} 1040 -30 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1000 0 0 1 {name=l10 sig_type=std_logic lab=feed_gate}
 C {lab_pin.sym} 1040 30 0 0 {name=l11 sig_type=std_logic lab=RAIL}
 C {lab_pin.sym} 1040 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {feed, in triode at ss and 1.1 v} 1060 -60 0 0 0.2 0.2 {}
+T {wide, close to saturation at 1.1 v} 1060 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 0 0 0 {name=MSHUNTT W=4.9 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=l13 sig_type=std_logic lab=RAIL}
 C {lab_pin.sym} 1360 0 0 1 {name=l14 sig_type=std_logic lab=RAIL}
 C {lab_pin.sym} 1400 30 0 0 {name=l15 sig_type=std_logic lab=shunt_mid}
 C {lab_pin.sym} 1400 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {stacked diode, long for a flat level over corners} 1420 -60 0 0 0.2 0.2 {}
+T {one long diode with the lower device, flat over corners} 1420 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1740 0 0 0 {name=MSHUNTB W=4.9 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1760 -30 0 0 {name=l17 sig_type=std_logic lab=shunt_mid}
 C {lab_pin.sym} 1720 0 0 1 {name=l18 sig_type=std_logic lab=RAIL}
 C {lab_pin.sym} 1760 30 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1760 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {stacked diode, long for a flat level over corners} 1780 -60 0 0 0.2 0.2 {}
+T {one long diode with the lower device, flat over corners} 1780 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=CRAIL model=cap_mim_m3_1 W=32 L=32 MF=4 spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 0 {name=l21 sig_type=std_logic lab=RAIL}
 C {lab_pin.sym} 2100 30 0 0 {name=l22 sig_type=std_logic lab=VSS}

@@ -4,10 +4,10 @@ At the end of each on phase the bottom plate, the top plate and the gate float t
 
 ## What failed
 
-The first kick gate was a nor on the rail, with the half's input on one of its pfet_01v8_lvt inputs (W 6, L 0.35) so that the plate would drop before the pull-down turned on. The rising input coupled through that device into the bottom plate, which rose by 0.11 V, and G1E reached 1.997 V at ss, 1.4 V, 0 C, against a settled level of about 1.86 V.
+The first kick gate was a nor on the rail, with the half's input on one of its pfet_01v8_lvt inputs (W 6, L 0.35) so that the plate would drop before the pull-down turned on. The rising input coupled through that device into the bottom plate, which rose by 0.11 V, and G1E reached 1.997 V at ss, 1.4 V, 0 C, against a settled level of about 1.86 V. A plain inverter on the delayed input removed that path, but then the delayed edge itself coupled into the plate through the kick pfet and the output pfet, and G1E still rose about 50 mV above its level at the end of each phase (1.875 V at ss, 1.4 V, 0 C).
 
 ## Fix
 
-The kick is now a plain inverter on the rail, driven by the delayed input that also turns on the lower pull-down device. The plate drops as the pull-down starts, so the output conducts briefly from the top plate while it falls, and that charge is restored by the precharge in the same off phase. The kick pfet is W 2 and the output pfet W 2, which also cuts their coupling. The highest gate level is now 1.868 V at ss, 1.4 V, 0 C.
+The kick pfet is driven by the delayed input, and the nfet that drops the bottom plate by the input itself. The plate starts to fall on the input edge, while the kick pfet is still on for a few hundred picoseconds, so the rail supplies a short crowbar current but the plate is never left floating high. The output pfet is split in two: a narrow one on the input, which connects the top plate to the gate before the kick, and a wide one on the delayed input, which keeps them connected until the plate has dropped. The highest gate level is now within 5 mV of the top plate and about 45 mV above the settled level at ss, 1.4 V, 0 C, which is the recovery of the rail after the edge.
 
-The figures before the fix come from development runs of the bootdrv bench on the schematic at ss, 1.4 V, 0 C, and the figure after it from the sign-off run listed in the README.
+The figures come from development runs of the bootdrv bench on the schematic at ss, 1.4 V, 0 C.

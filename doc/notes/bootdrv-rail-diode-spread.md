@@ -12,6 +12,6 @@ Each replica runs in weak or moderate inversion, where the gate voltage falls wi
 
 ## Fix
 
-The two devices form one long diode instead. Both gates sit on the top drain, so the lower device is cascoded by the upper one and the pair acts as a single device of L 4. At W 4.8 and about 35 uA this composite sits near its zero temperature coefficient point, and its drop is within about 20 mV from ss at 0 C to ff at 70 C. The level still follows the switch threshold weakly, which the window allows because its floor falls from ss to ff.
+The two devices form one long diode instead. Both gates sit on the top drain, so the lower device is cascoded by the upper one and the pair acts as a single device of L 4. At W 4.9 and about 38 uA this composite sits near its zero temperature coefficient point. In the bootdrv bench the rail is 0.972 V at ss, 1.4 V, 0 C and 0.997 V at ff, 1.4 V, 70 C. The level still follows the switch threshold weakly, which the window allows because its floor falls from ss to ff.
 
-The figures for the stacks come from operating-point runs of the kit models of the diode stacks alone (no project bench), at ss 0 C and ff 70 C. The composite was then checked in the bootdrv bench on the schematic (see the README).
+The figures for the stacks come from operating-point runs of the kit models of the diode stacks alone (no project bench), at ss 0 C and ff 70 C. The rail figures come from the bootdrv bench through the sign-off tool on the schematic, at the locked ss and ff corners and 1.4 V.
