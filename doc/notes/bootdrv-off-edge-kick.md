@@ -8,6 +8,6 @@ The first kick gate was a nor on the rail, with the half's input on one of its p
 
 ## Fix
 
-The kick pfet is driven by the delayed input, and the nfet that drops the bottom plate by the input itself. The plate starts to fall on the input edge, while the kick pfet is still on for a few hundred picoseconds, so the rail supplies a short crowbar current but the plate is never left floating high. The output pfet is split in two: a narrow one on the input, which connects the top plate to the gate before the kick, and a wide one on the delayed input, which keeps them connected until the plate has dropped. The highest gate level is now within 5 mV of the top plate and about 45 mV above the settled level at ss, 1.4 V, 0 C, which is the recovery of the rail after the edge.
+The kick pfet is driven by the delayed input, and the nfet that drops the bottom plate by the input itself. The plate starts to fall on the input edge, while the kick pfet is still on for a few hundred picoseconds, so the rail supplies a short crowbar current but the plate is never left floating high. The output pfet is split in two: a narrow one on the input, which connects the top plate to the gate before the kick, and a wide one on the delayed input, which keeps them connected until the plate has dropped. At ss, 1.4 V, 0 C the highest gate level is now 1.835 V, 6 mV below the highest top plate. It lies about 50 mV above the lowest level of the phase, which is the recovery of the rail after the edge.
 
 The figures come from development runs of the bootdrv bench on the schematic at ss, 1.4 V, 0 C.

@@ -8,6 +8,6 @@ The first feed device was W 8, L 1 at 20 uA, and the shunt W 2.5 with 5 pF of de
 
 ## Fix
 
-The feed mirror is W 128, L 1, which keeps it close to weak inversion and nearly saturated at 1.1 V. It carries 40 uA from a 20 uA reference, and the shunt is twice as wide, which halves its resistance and the recovery time. The decoupling is 8 pF. The rail now moves from 0.934 V to 0.972 V between 1.1 V and 1.4 V at ss, and G2 moves by 4.5 mV (ss, 1.1 V), 5.4 mV (ss, 1.4 V) and 5.3 mV (ff, 1.4 V) in the droop window.
+The feed mirror is W 128, L 1, which keeps it close to weak inversion and nearly saturated at 1.1 V. It carries 40 uA from a 20 uA reference, and the shunt is twice as wide, which halves its resistance and the recovery time. The decoupling is 8 pF. The rail now moves from 0.934 V to 0.972 V between 1.1 V and 1.4 V at ss, and G2 moves by 4.2 mV (ss, 1.1 V), 5.1 mV (ss, 1.4 V) and 5.2 mV (ff, 1.4 V) in the droop window.
 
 The rail cell adds 60 uA to the supply current. The figures before the fix come from development runs of the bootdrv bench on the schematic at the locked ss and ff corners, and those after it from the bootdrv bench through the sign-off tool on the schematic at the same corners.
