@@ -24,8 +24,8 @@ vpass065 pass065 0 0.65
 vpass055 pass055 0 0.55
 xcore pass075 pass075 topp topn pass055 pass055 pass065 p1 p1b p1e p1eb p2 p2b rail vdd 0 tatsu_core
 
-* a step bound above the print step lets the integrator take long steps through the idle stretch,
-* so the normal cycle before it is measured in the same run for comparison
+* the step bound is set far above the print step, which would otherwise also bound it,
+* so that the integrator runs long steps through the idle stretch
 .tran 0.05n 1028.6u 0 0.5u
 
 .control
