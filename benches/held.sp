@@ -10,7 +10,7 @@ vinn inns 0 {vicm - vid/2}
 .csparam period={1/fclk}
 .csparam vid_v={vid}
 .tran 1n {5.05/fclk}
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(xdut.vocm)
 
 .control
 run
@@ -19,6 +19,15 @@ let tread = 5*period - 10e-9
 let vheld = 1e3
 meas tran vheld find vout at=$&tread
 let error_mv = abs(vheld - vid_v)*1000
-print error_mv
+let signed_error_mv = (vheld - vid_v)*1000
+print error_mv signed_error_mv
+
+* held output common mode against its reference
+let vcm = (v(outp) + v(outn))/2
+let outcm_v = 1e3
+let vocm_v = 1e3
+meas tran outcm_v find vcm at=$&tread
+meas tran vocm_v find v(xdut.vocm) at=$&tread
+print outcm_v vocm_v
 .endc
 .end

@@ -36,7 +36,7 @@ C {lab_pin.sym} 1000 -30 0 0 {name=l14 lab=VDD}
 C {lab_pin.sym} 960 0 0 0 {name=l15 lab=PBIAS}
 C {lab_pin.sym} 1000 0 0 0 {name=l16 lab=VDD}
 T {2.5 uA for vx} 1020 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 0 0 0 {name=M5 W=16.07 L=0.67 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 0 0 0 {name=M5 W=10.7 L=0.67 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 -30 0 0 {name=l17 lab=VX}
 C {lab_pin.sym} 1260 30 0 0 {name=l18 lab=VXR}
 C {lab_pin.sym} 1220 0 0 0 {name=l19 lab=VX}
@@ -47,17 +47,17 @@ C {lab_pin.sym} 1500 -30 0 0 {name=l21 lab=VXR}
 C {lab_pin.sym} 1500 30 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 1480 0 0 0 {name=l23 lab=VSS}
 T {tail headroom below the replica} 1540 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=M6 W=28.5 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 230 0 0 {name=l24 lab=VOCM}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=M6 W=57 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 230 0 0 {name=l24 lab=VZTC}
 C {lab_pin.sym} 220 170 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 180 200 0 0 {name=l26 lab=PBIAS}
 C {lab_pin.sym} 220 200 0 0 {name=l27 lab=VDD}
-T {5 uA for vocm} 240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 460 200 0 0 {name=R2 W=0.5 L=178.6 model=res_high_po spiceprefix=X mult=1}
+T {10 uA for the vocm reference} 240 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 460 200 0 0 {name=R2 W=0.5 L=275 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 460 170 0 0 {name=l28 lab=VOCM}
 C {lab_pin.sym} 460 230 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 440 200 0 0 {name=l30 lab=VSS}
-T {110 kohm, 0.55 V at 5 uA} 500 240 0 0 0.2 0.2 {}
+T {lower leg of the vocm divider} 500 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 200 0 0 {name=M7 W=57 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 230 0 0 {name=l31 lab=VCMB}
 C {lab_pin.sym} 740 170 0 0 {name=l32 lab=VDD}
@@ -94,3 +94,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 720 400 0 0 {name=C3 model=cap_mim_m3_1 W=22 L
 C {lab_pin.sym} 720 370 0 0 {name=l51 lab=VCMB}
 C {lab_pin.sym} 720 430 0 0 {name=l52 lab=VSS}
 T {decoupling for the refresh charge} 760 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 400 0 0 {name=M11 W=2 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1000 370 0 0 {name=l53 lab=VZTC}
+C {lab_pin.sym} 1000 430 0 0 {name=l54 lab=VSS}
+C {lab_pin.sym} 960 400 0 0 {name=l55 lab=VZTC}
+C {lab_pin.sym} 1000 400 0 0 {name=l56 lab=VSS}
+T {diode near its zero-tc current, so vocm follows neither temperature nor resistor corner} 1020 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1240 400 0 0 {name=R3 W=0.5 L=131 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1240 370 0 0 {name=l57 lab=VZTC}
+C {lab_pin.sym} 1240 430 0 0 {name=l58 lab=VOCM}
+C {lab_pin.sym} 1220 400 0 0 {name=l59 lab=VSS}
+T {upper leg of the vocm divider} 1280 440 0 0 0.2 0.2 {}
