@@ -15,22 +15,22 @@ C {ipin.sym} -200 280 0 0 {name=p8 lab=P2}
 C {ipin.sym} -200 320 0 0 {name=p9 lab=P2B}
 C {iopin.sym} -200 360 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -200 400 0 0 {name=p11 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C1 model=cap_mim_m3_1 W=12.3 L=12.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l1 lab=OUTP}
 C {lab_pin.sym} 200 30 0 0 {name=l2 lab=CMC}
-T {sense, 0.3 pF} 240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 0 0 0 {name=C2 model=cap_mim_m3_1 W=12.3 L=12.3 MF=1 spiceprefix=X}
+T {sense, 0.2 pF} 240 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 0 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 460 -30 0 0 {name=l3 lab=OUTN}
 C {lab_pin.sym} 460 30 0 0 {name=l4 lab=CMC}
-T {sense, 0.3 pF} 500 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 0 0 0 {name=C3 model=cap_mim_m3_1 W=12.3 L=12.3 MF=1 spiceprefix=X}
+T {sense, 0.2 pF} 500 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 0 0 0 {name=C3 model=cap_mim_m3_1 W=14.2 L=14.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 0 {name=l5 lab=TP}
 C {lab_pin.sym} 720 30 0 0 {name=l6 lab=BP}
-T {refresh, equal to sense for a 0.5 step ratio} 760 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 0 0 0 {name=C4 model=cap_mim_m3_1 W=12.3 L=12.3 MF=1 spiceprefix=X}
+T {refresh, twice the sense for a one-third step ratio} 760 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 0 0 0 {name=C4 model=cap_mim_m3_1 W=14.2 L=14.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 0 {name=l7 lab=TN}
 C {lab_pin.sym} 980 30 0 0 {name=l8 lab=BN}
-T {refresh, equal to sense for a 0.5 step ratio} 1020 40 0 0 0.2 0.2 {}
+T {refresh, twice the sense for a one-third step ratio} 1020 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 0 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 -30 0 0 {name=l9 lab=TP}
 C {lab_pin.sym} 1260 30 0 0 {name=l10 lab=VOCM}

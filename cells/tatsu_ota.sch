@@ -129,11 +129,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 800 0 0 {name=C6 model=cap_mim_m3_1 W=44 L
 C {lab_pin.sym} 200 770 0 0 {name=l89 lab=OUTN}
 C {lab_pin.sym} 200 830 0 0 {name=l90 lab=VSS}
 T {2 pF, lowers the output-node noise} 240 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 800 0 0 {name=C7 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 800 0 0 {name=C7 model=cap_mim_m3_1 W=4.33 L=4.33 MF=1 spiceprefix=X}
 C {lab_pin.sym} 460 770 0 0 {name=l91 lab=INP}
 C {lab_pin.sym} 460 830 0 0 {name=l92 lab=X2}
 T {cancels the gate-drain charge of m1} 500 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 800 0 0 {name=C8 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 800 0 0 {name=C8 model=cap_mim_m3_1 W=4.33 L=4.33 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 770 0 0 {name=l93 lab=INN}
 C {lab_pin.sym} 720 830 0 0 {name=l94 lab=X1}
 T {cancels the gate-drain charge of m2} 760 840 0 0 0.2 0.2 {}
