@@ -30,25 +30,25 @@ C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=TAIL}
 C {lab_pin.sym} 740 30 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} 700 0 0 0 {name=l11 lab=NBIAS}
 C {lab_pin.sym} 740 0 0 0 {name=l12 lab=VSS}
-T {tail, about 50 uA from nbias, long against drain-voltage error} 760 40 0 0 0.2 0.2 {}
+T {tail, about 75 uA from nbias for slew into the 10 pF miller capacitors} 760 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 0 0 0 {name=M3 W=71.4 L=2.25 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1000 30 0 0 {name=l13 lab=X1}
 C {lab_pin.sym} 1000 -30 0 0 {name=l14 lab=VDD}
 C {lab_pin.sym} 960 0 0 0 {name=l15 lab=VCTL}
 C {lab_pin.sym} 1000 0 0 0 {name=l16 lab=VDD}
-T {load, about 25 uA, short to keep the vctl pole above the cm crossover} 1020 40 0 0 0.2 0.2 {}
+T {load, 161 um2 against offset, short enough for the vctl pole} 1020 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 0 0 0 {name=M4 W=71.4 L=2.25 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 30 0 0 {name=l17 lab=X2}
 C {lab_pin.sym} 1260 -30 0 0 {name=l18 lab=VDD}
 C {lab_pin.sym} 1220 0 0 0 {name=l19 lab=VCTL}
 C {lab_pin.sym} 1260 0 0 0 {name=l20 lab=VDD}
-T {load, about 25 uA, short to keep the vctl pole above the cm crossover} 1280 40 0 0 0.2 0.2 {}
+T {load, 161 um2 against offset, short enough for the vctl pole} 1280 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=M12 W=51 L=2.25 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 30 0 0 {name=l21 lab=VCTL}
 C {lab_pin.sym} 1520 -30 0 0 {name=l22 lab=VDD}
 C {lab_pin.sym} 1480 0 0 0 {name=l23 lab=VCTL}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=VDD}
-T {cm amplifier diode, 1/1.4 of a load for a fast vctl} 1540 40 0 0 0.2 0.2 {}
+T {cm amplifier diode, 1/1.4 of a load} 1540 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=M19 W=51 L=2.25 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l25 lab=CMD}
 C {lab_pin.sym} 220 170 0 0 {name=l26 lab=VDD}
@@ -72,13 +72,13 @@ C {lab_pin.sym} 1000 170 0 0 {name=l37 lab=VCTL}
 C {lab_pin.sym} 1000 230 0 0 {name=l38 lab=CMT}
 C {lab_pin.sym} 960 200 0 0 {name=l39 lab=CMC}
 C {lab_pin.sym} 1000 200 0 0 {name=l40 lab=VSS}
-T {cmfb input, 1.5 times m13 and m14 to balance at the load current} 1020 240 0 0 0.2 0.2 {}
+T {cmfb input, at the current density of m13 and m14 together} 1020 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 200 0 0 {name=M16 W=304 L=2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 170 0 0 {name=l41 lab=CMT}
 C {lab_pin.sym} 1260 230 0 0 {name=l42 lab=VSS}
 C {lab_pin.sym} 1220 200 0 0 {name=l43 lab=NBIAS}
 C {lab_pin.sym} 1260 200 0 0 {name=l44 lab=VSS}
-T {cm amplifier tail, about 27 uA for the cm loop bandwidth} 1280 240 0 0 0.2 0.2 {}
+T {cm amplifier tail, about 50 uA for the cm loop bandwidth} 1280 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 400 0 0 {name=M5 W=128 L=1 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 370 0 0 {name=l53 lab=OUTP}
 C {lab_pin.sym} 480 430 0 0 {name=l54 lab=VSS}
@@ -107,28 +107,28 @@ C {sky130_fd_pr/res_high_po.sym} 460 600 0 0 {name=R3 W=2 L=1.5 model=res_high_p
 C {lab_pin.sym} 460 570 0 0 {name=l77 lab=X1}
 C {lab_pin.sym} 460 630 0 0 {name=l78 lab=Z1}
 C {lab_pin.sym} 440 600 0 0 {name=l79 lab=VSS}
-T {nulling resistor, small for low noise} 500 640 0 0 0.2 0.2 {}
+T {nulling resistor, halved for low noise} 500 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 720 600 0 0 {name=R4 W=2 L=1.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 720 570 0 0 {name=l80 lab=X2}
 C {lab_pin.sym} 720 630 0 0 {name=l81 lab=Z2}
 C {lab_pin.sym} 700 600 0 0 {name=l82 lab=VSS}
-T {nulling resistor, small for low noise} 760 640 0 0 0.2 0.2 {}
+T {nulling resistor, halved for low noise} 760 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 980 600 0 0 {name=C1 model=cap_mim_m3_1 W=69.6 L=69.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 980 570 0 0 {name=l83 lab=Z1}
 C {lab_pin.sym} 980 630 0 0 {name=l84 lab=OUTP}
-T {miller, 4 pF for noise and gbw} 1020 640 0 0 0.2 0.2 {}
+T {miller, 10 pF for first-stage noise} 1020 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 600 0 0 {name=C2 model=cap_mim_m3_1 W=69.6 L=69.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1240 570 0 0 {name=l85 lab=Z2}
 C {lab_pin.sym} 1240 630 0 0 {name=l86 lab=OUTN}
-T {miller, 4 pF for noise and gbw} 1280 640 0 0 0.2 0.2 {}
+T {miller, 10 pF for first-stage noise} 1280 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 600 0 0 {name=C5 model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 570 0 0 {name=l87 lab=OUTP}
 C {lab_pin.sym} 1500 630 0 0 {name=l88 lab=VSS}
-T {2 pF, lowers the output-node noise} 1540 640 0 0 0.2 0.2 {}
+T {4 pF, lowers the output-node noise} 1540 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 800 0 0 {name=C6 model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 770 0 0 {name=l89 lab=OUTN}
 C {lab_pin.sym} 200 830 0 0 {name=l90 lab=VSS}
-T {2 pF, lowers the output-node noise} 240 840 0 0 0.2 0.2 {}
+T {4 pF, lowers the output-node noise} 240 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 800 0 0 {name=C7 model=cap_mim_m3_1 W=4.33 L=4.33 MF=1 spiceprefix=X}
 C {lab_pin.sym} 460 770 0 0 {name=l91 lab=INP}
 C {lab_pin.sym} 460 830 0 0 {name=l92 lab=X2}

@@ -35,3 +35,26 @@ Stability bench (schematic of every cell, margins in degrees, unity-gain frequen
 | ff, 1.4 V, 70 C | 70.0 | 13.8 | 68.9 | 6.43 |
 
 Before the change the OTA read 64.0 degrees at tt and the CMFB loop had no crossing between 3.33 and 80 MHz.
+
+## After the 10 pF Miller capacitors
+
+The common-mode correction passes through the Miller integrator, so raising C1 and C2 from 4 to 10 pF divided the loop gain by 2.5. The larger first-stage loads against offset also added gate capacitance on VCTL. The loop was brought back as follows, and the attempts that failed on the way are recorded in the note on the OTA noise and mismatch attempts.
+
+| Device | Before | After |
+|---|---|---|
+| M3, M4 (loads) | 47.6/1.5 um | 71.4/2.25 um |
+| M12, M19 | 34/1.5 um | 51/2.25 um, still 1/1.4 of a load |
+| M16 (tail) | 152/2 um | 304/2 um, about 50 uA |
+| M13, M14 | 40/0.5 um | 80/0.5 um |
+| M15 | 120/0.5 um | 160/0.5 um, at the current density of M13 and M14 together |
+| C5 in tatsu_cmfb | 0.29 pF | removed |
+| sense and refresh capacitors | 0.25 and 0.25 pF | 0.2 and 0.4 pF |
+
+In hold the sense and refresh capacitors are in parallel, so the loop gain depends only on their sum, and the larger refresh capacitor makes each refresh remove two thirds of the charge error instead of half.
+
+Stability bench (schematic of every cell, margins in degrees, unity-gain frequencies in MHz):
+
+| Corner | OTA margin | OTA unity gain | CMFB margin | CMFB unity gain |
+|---|---|---|---|---|
+| ss, 1.1 V, 0 C | 68.4 | 7.53 | 62.2 | 3.57 |
+| ff, 1.4 V, 70 C | 66.0 | 8.26 | 59.4 | 4.99 |

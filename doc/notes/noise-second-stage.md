@@ -32,3 +32,15 @@ M9 and M10 were later removed when CMC moved to the first-stage common-mode ampl
 | ss, 1.1 V | 1.134 | 0.621 | 114.1 | 116.5 | 163.0 |
 | ff, 1.4 V | 0.875 | 0.627 | 136.8 | 132.5 | 190.5 |
 
+
+## After the 10 pF Miller capacitors
+
+C1 and C2 were raised from 4 to 10 pF, C5 and C6 from 2 to 4 pF, and R3 and R4 halved. The changes and their reasons are in the note on the OTA noise and mismatch attempts. The noise bench at 70 C then gives the figures below (schematic of every cell).
+
+| Corner | Cs (pF) | Cin (pF) | Sampled (uVrms) | OTA (uVrms) | Total (uVrms) |
+|---|---|---|---|---|---|
+| tt, 1.2 V | 1.000 | 0.637 | 124.9 | 92.3 | 155.3 |
+| ss, 1.1 V | 1.134 | 0.632 | 114.4 | 87.0 | 143.7 |
+| ff, 1.4 V | 0.875 | 0.643 | 137.5 | 98.2 | 169.0 |
+
+The row is met at ss and still missed at tt and ff. Contributions to the OTA term at ff, 70 C, in uVrms per device, from the OTA hold deck of the noise bench: M5 and M6 41.5, M1 and M2 40.9, R3 and R4 22.8, M7 and M8 21.2, M3 and M4 20.6. The output stage now gives as much as the input pair, because the noise of M5 and of the nulling resistor is set by the output node capacitance and not by the Miller capacitor. At ff the sampled term alone leaves 61 uVrms for the OTA, so the remaining 98 uVrms must fall to 61. Scaling the terms above, that needs a Miller capacitor near 25 pF and about 2.5 times the output node capacitance, together with the slew current that they need, which the supply budget does not hold.

@@ -12,6 +12,8 @@ After the change of the common-mode control point, the slew transient stalled in
 
 ## Results
 
+The table below is of the first cut, before the 10 pF Miller capacitors and the other changes in the note on the OTA noise and mismatch attempts, and the bench has not been rerun since.
+
 The common-mode loop is broken at CMC by a second double injection, between the CMFB output and the OTA input. Its T is negative below about 100 kHz (see the note on the CMFB loop bandwidth), so the last downward crossing of unity is read.
 
 | Corner | OTA current (uA) | Bias current (uA) | VX (V) | VOCM (V) | CM error (mV) | Cin (pF) | Loop unity gain (MHz) | PM (deg) | CM unity gain (MHz) | CM PM (deg) | Worst gain (dB) | Slew (V/us) |
