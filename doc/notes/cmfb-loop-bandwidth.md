@@ -56,5 +56,8 @@ Stability bench (schematic of every cell, margins in degrees, unity-gain frequen
 
 | Corner | OTA margin | OTA unity gain | CMFB margin | CMFB unity gain |
 |---|---|---|---|---|
+| tt, 1.2 V, 27 C | 67.3 | 7.96 | 58.9 | 4.67 |
 | ss, 1.1 V, 0 C | 68.4 | 7.53 | 62.2 | 3.57 |
 | ff, 1.4 V, 70 C | 66.0 | 8.26 | 59.4 | 4.99 |
+
+The CMFB margin is below the 60 degrees that the plan sets as a design target at tt and ff, and above the specification's 55 degrees at every corner.

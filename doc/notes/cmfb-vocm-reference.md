@@ -20,4 +20,16 @@ VOCM and the static output common-mode error of the OTA in its hold configuratio
 | ss, low R and C, 1.1 V, 0 C | 0.435 | 0.536 | 2.1 |
 | ff, high R and C, 1.4 V, 70 C | 0.706 | 0.554 | -4.8 |
 
-The held output common mode of the whole circuit, read in the fifth hold of the hold bench, is given in the note on the OTA noise and mismatch attempts.
+The held output common mode of the whole circuit, read in the fifth hold of the hold bench (schematic of every cell, nominal models, worst of vid -0.4, 0 and 0.4), follows VOCM as shown below. The crossed corners were run with the crossed-corner configuration, outside CI.
+
+| Corner | VOCM (V) | Output CM (V) | Output CM minus VOCM (mV) |
+|---|---|---|---|
+| tt, 1.2 V, 27 C | 0.544 | 0.543 | -1.0 |
+| ss, 1.1 V, 0 C | 0.552 | 0.554 | 2.1 |
+| ff, 1.4 V, 70 C | 0.538 | 0.529 | -9.3 |
+| ss, 1.4 V, 0 C | 0.561 | 0.561 | 0.3 |
+| ff, 1.1 V, 70 C | 0.529 | 0.523 | -6.6 |
+| ss, low R and C, 1.1 V, 0 C | 0.536 | 0.539 | 3.1 |
+| ff, high R and C, 1.4 V, 70 C | 0.554 | 0.546 | -8.1 |
+
+Over the 100 mismatch seeds at ss, 1.1 V, 0 C the output CM stays within -9.7 and 12.3 mV of VOCM.

@@ -59,3 +59,21 @@ Hold bench at ss, 1.1 V, 0 C with 100 seeds at each vid (`--samples 100 --at vid
 The row now holds with 1.4 mV to spare, but most of the gain came from removing the mean error, not from the sigma. The output sigma of 1.19 to 1.26 mV misses the 1.05 mV that the offset budget asks for. The pair alone accounts for about 1.0 mV of it (0.70 mV of input offset from the kit's 5.46 mV um for nfet_01v8_lvt at 121 um2, times about 1.44 from the input to the held output in this bench), and the sweep of pair area shows no area that lowers it. Meeting 1.05 mV would need the loads' share of the input offset below about 0.15 mV, which the common-mode loop did not allow in attempts 2 and 3.
 
 Attempt 4 gave 1.09 mV at vid 0.4 over its own 100 seeds. The netlist changed between the two runs, so the seeds draw other values, and the difference lies within the sampling error of a sigma over 100 seeds (about 7 %).
+
+## Other rows of the kept design
+
+Whole-circuit benches on the schematic, run one bench at a time with the locked corners.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| function (mV) | at most 4 | 1.42 | 0.57 | 2.49 |
+| held_error, worst vid (mV) | at most 4 | 1.19 | 0.008 | 2.30 |
+| review_kick (mV) | at most 4 | 2.03 | 0.64 | 2.98 |
+| startup (cycles) | at most 10 | 1 | 1 | 1 |
+| sfdr (dB) | at least 58 | 74.5 | 67.8 | not run |
+| pm_ota (deg) | at least 55 | 67.3 | 68.4 | 66.0 |
+| pm_cmfb (deg) | at least 55 | 58.9 | 62.2 | 59.4 |
+| noise at 70 C (uVrms) | at most 150 | 155.3 | 143.7 | 169.0 |
+| supply_current (uA) | at most 400 | 310.6 | | |
+
+The track-phase kick residue now sets the held error at tt and ff and the kick row at ff, where it was 1.06 mV before. The SFDR fell from 77.0 to 67.8 dB at ss and from 83.9 to 74.5 dB at tt, with the largest spur in bin 29 (the third harmonic) in both. Its cause has not been traced yet.
