@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began by reading and calculation, without simulation. Each finding below states the case that fails, its severity, the change made to the plan and the bench or run that covers it. Findings R10 and R11 came from a second reading of the plan. R10 was reproduced in a block simulation (6.9 mV at tt) before its fix. R11 was designed out from the start, so the failing gate clamp was not simulated, and the bootdrv bench measures the droop of the driver that was built.
+The plan was reviewed before design work began by reading and calculation, without simulation. Each finding below states the case that fails, its severity, the change made to the plan and the bench or run that covers it. Findings R10 and R11 came from a second reading of the plan, and R12 to R22 from a review of the first cut. R10 was reproduced in a block simulation (6.9 mV at tt) before its fix. R11 was designed out from the start, so the failing gate clamp was not simulated, and the bootdrv bench measures the droop of the driver that was built.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,41 @@ The plan was reviewed before design work began by reading and calculation, witho
      - serious
      - The clamps act only on the precharge of the boost capacitor in the off phase (top plate held one PMOS drop above VSS, bottom plate lifted to one PMOS drop below VDD), so no clamp conducts from a gate while it is high. The gate level is judged at the end of its phase.
      - review_gate_level_ss, review_gate_level_ff, review_gate_ceiling and review_gate_droop rows, and the gate guard of the stability bench
+   * - R12
+     - The first driver was a single-ended bootstrapped inverter sequenced by an RC-timed reset pulse and about 34 logic devices, with single-PMOS precharge clamps, not the differential bootstrapped inverter with cascoded diode-connected clamps of the specification. At ss, 1.4 V, 0 C its output PMOS reached 1.921 V gate to source, 29 mV from the limit, and its 40 ns reset pulse was timed by a resistor and a capacitor whose corners the locked corners never cross with the transistors'.
+     - serious
+     - tatsu_bootdrv is now two cross-coupled halves that precharge each other's boost capacitor from the rail of tatsu_boostrail, with cascoded pull-downs and no RC timing. The comparison below gives both drivers' figures.
+     - review_gate_level_ss, review_gate_level_ff, review_gate_ceiling and overstress rows, and the crossed-corner runs in doc/crossed_corners.md
+   * - R13
+     - The clamp diodes of the first driver end the off phase in a tail, so the boosted level depends on how long the off phase lasted. The stretched hold of the self-test mode leaves G1 and G1E off for up to 1024 clock cycles.
+     - serious
+     - The precharge and the kick both come from a rail that is defined at DC, so the level no longer depends on the length of the off phase. The first track after 1024 idle cycles differs from a normal one by -4.9 to +4.0 mV on G1.
+     - review_idle_level_ss, review_idle_level_ff and review_idle_ceiling rows (bootdrv_long bench)
+R14_PLACEHOLDER
+   * - R16
+     - The output common mode in hold was about 0.61 V at ss, 1.4 V, 0 C against a VOCM of 0.55 V, and the plan allowed VOCM up to 0.65 V, where S3 passes 0.85 V with 0.14 V of overdrive at a 1.66 V gate. VOCM came from a fixed current into one resistor, so it followed the resistor corner and left the window by far at the crossed resistor corners (0.44 to 0.67 V).
+     - minor
+     - VOCM within 0.50 to 0.60 V at every corner and crossed corner. It is now a resistor divider of an nfet_01v8_lvt diode near its zero-temperature-coefficient point, so only the resistor ratio enters.
+     - review_output_cm row, and the held runs in doc/crossed_corners.md
+   * - R17
+     - The boosted level is k (Vpre + Vkick), because the gate load is discharged every off phase, not Vpre plus a share of the kick. With the level proportional to k the capacitor corners move it by about 6 % at k = 0.77, and a supply-referred kick gives 1.43 V at ff, 1.1 V, 70 C. The first driver read 1.523 V there against the 1.56 V floor.
+     - serious
+     - Vpre and Vkick both come from one rail set by a stacked diode-connected pair of nfet_01v8_lvt devices, independent of the supply, and the window is checked at five points: ss 1.1 V, ss 1.4 V with high capacitance, ss 1.1 V with low capacitance, ff 1.4 V and ff 1.1 V.
+     - review_gate_level_ss (ss at 1.1 and 1.4 V), review_gate_level_ff (ff at 1.1 and 1.4 V) and review_gate_ceiling rows, and the ss_rclow point in doc/crossed_corners.md
+R18_PLACEHOLDER
+   * - R19
+     - Every hazard of the stretched hold is leakage integrated over up to 1.024 ms, and a 16-cycle bench sees a sixty-fourth of it. At 70 C, 67 pA on G2 uses up 0.125 V in 1024 cycles but moves it 2 mV in 16, and 34 pA on CMC uses up 50 mV.
+     - serious
+     - A short leakage bench at 70 C reads the current of each floating node and checks its drift over 1.024 ms. The 1024-cycle test runs from a make target and its results are recorded.
+     - the selftest row of signoff/pending until the self-test mode is built
+   * - R20
+     - The synthesised logic has several hundred transistors and sits idle in every bench but its own, so simulating it everywhere would multiply the cost per cycle and break the CI budget.
+     - serious
+     - tatsu wraps tatsu_analog and tatsu_selftest. Only the selftest and startup benches simulate the logic, and the others tie HOLD low with the kit's tie cell.
+     - the selftest row of signoff/pending until the self-test mode is built
+R21_PLACEHOLDER
+   * - R22
+     - The self-test figures had no limit rows, so CI would hold the logic's bench and slack to nothing.
+     - minor
+     - The logic bench, reset test, flow violations and setup and hold slack are locked rows.
+     - logic_bench, logic_reset, flow_violations, flow_setup_slack and flow_hold_slack rows, pending until the logic is built
