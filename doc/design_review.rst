@@ -77,7 +77,16 @@ The plan was reviewed before design work began by reading and calculation, witho
      - serious
      - The precharge and the kick both come from a rail that is defined at DC, so the level no longer depends on the length of the off phase. The first track after 1024 idle cycles differs from a normal one by -4.9 to +4.0 mV on G1.
      - review_idle_level_ss, review_idle_level_ff and review_idle_ceiling rows (bootdrv_long bench)
-R14_PLACEHOLDER
+   * - R14
+     - The input pair of 121 um2 has 0.63 pF of input capacitance, not 0.30 pF, and beta falls to 0.55 at ff with low capacitance. The noise estimate was 163 to 190 uVrms against 150, with 137 uVrms sampled and 132 uVrms from the OTA at ff.
+     - serious
+     - Noise budget recomputed with the measured Cin. Miller capacitors raised from 4 to 10 pF and each output node to 5 pF with the ADC load. The OTA term at ff fell from 132 to 98 uVrms, and the estimate to 155, 144 and 169 uVrms at tt, ss and ff. The row stays unmet after five recorded attempts, because the sampled term alone is 137.5 uVrms at ff and leaves 61 uVrms for the OTA.
+     - noise row, pending with its best figure; doc/notes/ota-noise-mismatch-attempts.md
+   * - R15
+     - The mismatch row passed by its draw. Over 100 seeds at ss, 1.1 V, 0 C the output sigma was 1.2 mV, and the worst of three disjoint sets of 30 seeds was 3.85, 3.97 and 4.26 mV. Reordering the netlist had moved the CI's worst from 2.95 to 3.85 mV.
+     - serious
+     - Output sigma budgeted at 1.05 mV over 100 seeds, and the loads' share of the input offset cut. The margin that was won came mostly from removing a mean error of -1.6 mV, which the larger Miller capacitors had caused through the track-phase kick, by resizing the neutralising capacitors. The sigma of MM100_SIGMA mV still misses the 1.05 mV budget, but every seed of the row lies below MM100_WORST30 mV.
+     - held_error_mismatch row, and the mean and sigma over 100 seeds in the README
    * - R16
      - The output common mode in hold was about 0.61 V at ss, 1.4 V, 0 C against a VOCM of 0.55 V, and the plan allowed VOCM up to 0.65 V, where S3 passes 0.85 V with 0.14 V of overdrive at a 1.66 V gate. VOCM came from a fixed current into one resistor, so it followed the resistor corner and left the window by far at the crossed resistor corners (0.44 to 0.67 V).
      - minor
@@ -88,7 +97,11 @@ R14_PLACEHOLDER
      - serious
      - Vpre and Vkick both come from one rail set by a stacked diode-connected pair of nfet_01v8_lvt devices, independent of the supply, and the window is checked at five points: ss 1.1 V, ss 1.4 V with high capacitance, ss 1.1 V with low capacitance, ff 1.4 V and ff 1.1 V.
      - review_gate_level_ss (ss at 1.1 and 1.4 V), review_gate_level_ff (ff at 1.1 and 1.4 V) and review_gate_ceiling rows, and the ss_rclow point in doc/crossed_corners.md
-R18_PLACEHOLDER
+   * - R18
+     - The offset budget left 2.7 sigma, and a smaller pair raises the output sigma even after beta improves. With an 80 um2 pair the output sigma is 1.22 mV with the loads, and all 30 seeds stay inside 3.3 mV with a probability of 0.82.
+     - serious
+     - Budget re-split to 3.65 mV of offset at 3.5 sigma, 72 dB of gain, 0.15 mV of pedestal and 0.05 mV of settling. The pair was kept at 121 um2, because a sweep from 121 to 250 um2 gave an output sigma flat within 2 % while the noise rose by 23 uVrms. The kit's pfet_01v8_lvt has a mismatch coefficient of about 10.9 mV um, not the 5.9 mV um of pfet_01v8 that the loads' budget assumed, so the loads were enlarged from 71 to 161 um2 as far as the common-mode loop allowed.
+     - held_error_mismatch row; doc/notes/ota-pair-area-sweep.md
    * - R19
      - Every hazard of the stretched hold is leakage integrated over up to 1.024 ms, and a 16-cycle bench sees a sixty-fourth of it. At 70 C, 67 pA on G2 uses up 0.125 V in 1024 cycles but moves it 2 mV in 16, and 34 pA on CMC uses up 50 mV.
      - serious
@@ -99,9 +112,63 @@ R18_PLACEHOLDER
      - serious
      - tatsu wraps tatsu_analog and tatsu_selftest. Only the selftest and startup benches simulate the logic, and the others tie HOLD low with the kit's tie cell.
      - the selftest row of signoff/pending until the self-test mode is built
-R21_PLACEHOLDER
+   * - R21
+     - The OTA noise terms used a beta of 0.70, which holds at ss and not at ff with low capacitance, where beta is 0.58 to 0.65 and the OTA terms grow by 10 to 20 %.
+     - minor
+     - Noise budget recomputed at ff with low capacitance. The noise bench reads Cs, Cp and Cin of the corner from the netlist.
+     - noise row at ff
    * - R22
      - The self-test figures had no limit rows, so CI would hold the logic's bench and slack to nothing.
      - minor
      - The logic bench, reset test, flow violations and setup and hold slack are locked rows.
      - logic_bench, logic_reset, flow_violations, flow_setup_slack and flow_hold_slack rows, pending until the logic is built
+
+Driver comparison
+-----------------
+
+The table compares the first driver with the differential bootstrapped inverter that replaced it (R12, R13, R17). Each level is the lowest gate level at the end of a phase and the highest level with the overshoot of an edge, from the bootdrv bench on the schematic (`signoff sim signoff/tatsu.toml bootdrv`, and the crossed configuration for ss with low capacitance). The margin is taken against the 1.66 V floor at ss, the 1.56 V floor at ff or the 1.90 V ceiling, whichever is nearest. The first driver's figures come from the same benches run on the cells of the first cut. Overstress comes from the overstress bench at 1.4 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Point or quantity
+     - First driver
+     - Differential driver
+   * - ss, 1.1 V, 0 C
+     - 1.740 to 1.762 V, 80 mV above the floor
+     - 1.720 to 1.760 V, 60 mV above the floor
+   * - ss, 1.4 V, 0 C, high capacitance
+     - 1.864 to 1.881 V, 19 mV below the ceiling
+     - 1.781 to 1.827 V, 73 mV below the ceiling
+   * - ss, 1.1 V, 0 C, low capacitance
+     - 1.673 to 1.710 V, 13 mV above the floor
+     - 1.692 to 1.732 V, 32 mV above the floor
+   * - ff, 1.4 V, 70 C
+     - 1.577 to 1.595 V, 17 mV above the floor
+     - 1.779 to 1.837 V, 63 mV below the ceiling
+   * - ff, 1.1 V, 70 C
+     - 1.523 V, 37 mV below the floor (missed)
+     - 1.702 to 1.754 V, 142 mV above the floor
+   * - first track after 1024 idle cycles
+     - not simulated
+     - within 5 mV of a normal track phase on G1 at ss, tt and ff, both supply ends
+   * - overstress at 1.4 V (ss, ff, tt)
+     - 1.921, 1.724 and 1.791 V, 29 mV below the limit (output PMOS gate to source of the G1E driver)
+     - 1.862, 1.831 and 1.820 V, 88 mV below the limit (output PMOS drain to gate of the G2 driver)
+   * - devices per driver
+     - 43 MOSFETs, 3 MIM capacitors and 1 resistor
+     - 24 MOSFETs and 2 MIM capacitors, with a shared rail cell of 5 instances, 3 dummy loads and 2 gate pads in the core
+   * - boost capacitance
+     - 1 pF per driver, plus 0.2 pF of delay and 0.13 pF of pad
+     - 2 x 0.70 pF per driver, plus 8.2 pF of rail decoupling shared by the three drivers
+   * - area estimate (MIM area, MOS W (L + 0.58 um), resistor W L)
+     - 769 um2 per driver, 2,306 um2 for three
+     - 731 um2 per driver, 2,192 um2 for three, 4,780 um2 for the rail and 91 um2 for dummies and pads, 7,062 um2 in all
+   * - supply current in the bootdrv bench at tt
+     - 5.6 uA
+     - 68 uA, of which the rail takes 60 uA
+
+The differential driver closes the window at every point with at least 32 mV to spare and keeps every device 88 mV under the overstress limit. It costs three times the area, most of it the rail's decoupling capacitor, and 62 uA more supply current. The rail is a shunt clamp that must carry more current than the drivers draw from it, and its decoupling must hold it through each edge, because the bottom plates stay on the rail for the whole phase. For the same reason G2 now follows the rail's recovery after an edge and moves by up to 5.2 mV from 150 to 450 ns of hold, against 0.3 mV before and a 10 mV limit.
+
+The plan asked for a rail set by a stack of switch replicas. Two separately diode-connected nfet_01v8_lvt devices spread by 0.17 to 0.19 V from ss at 0 C to ff at 70 C, about three times the spread of the window's floor, so the rail is one composite diode of two stacked devices with both gates on the top drain, run near its zero temperature coefficient point (doc/notes/bootdrv-rail-diode-spread.md).

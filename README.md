@@ -1,6 +1,6 @@
 # Tatsu
 
-Tatsu is a fully differential track-and-hold on SKY130 for the 10-bit column ADC of a low-voltage image sensor. It samples at 1 MS/s from a 1.1 to 1.4 V supply over 0 to 70 C. Each side samples its input on the bottom plate of a 1 pF cap_mim_m3_1 capacitor, which is flipped around a two-stage Miller OTA in hold, so the held output equals the sampled input with no capacitor ratio in the gain. At 1.1 V a plain clock leaves an NMOS switch with no overdrive near mid-rail, so every sampling switch is driven by a bootstrapped inverter that lifts its gate above VDD. The boost capacitor of each driver is precharged between two single PMOS clamps, one referred to VSS and one to VDD, so the boosted level stays inside the 1.56 to 1.90 V window at every corner and no clamp ever discharges a gate while it is high. A switched-capacitor loop sets the output common mode, and the references are made inside the block from the bench bias current and referred to VSS.
+Tatsu is a fully differential track-and-hold on SKY130 for the 10-bit column ADC of a low-voltage image sensor. It samples at 1 MS/s from a 1.1 to 1.4 V supply over 0 to 70 C. Each side samples its input on the bottom plate of a 1 pF cap_mim_m3_1 capacitor, which is flipped around a two-stage Miller OTA in hold, so the held output equals the sampled input with no capacitor ratio in the gain. At 1.1 V a plain clock leaves an NMOS switch with no overdrive near mid-rail, so every sampling switch is driven by a differential bootstrapped inverter that lifts its gate above VDD. Its two halves precharge each other's boost capacitor from an internal rail of about 0.95 V, and the same rail kicks the bottom plates. The rail is clamped by a cascoded diode-connected pair of low-threshold NMOS devices, so the boosted level stays inside the 1.56 to 1.90 V window at every corner and supply, does not depend on how long the gate was off, and no clamp ever discharges a gate while it is high. A switched-capacitor loop sets the output common mode, and the references are made inside the block from the bench bias current and referred to VSS.
 
 ## Block diagram
 
@@ -15,6 +15,7 @@ Tatsu is a fully differential track-and-hold on SKY130 for the 10-bit column ADC
         |             +-- S3 (G2) -- OUTN           |    S4 (G1): OUTP to OUTN  |
         +-------------------------------------------|---------------------------+
                         TOPP -> OTA INN, TOPN -> OTA INP
+ IBIAS -> tatsu_boostrail -> RAIL -> the three tatsu_bootdrv
  IBIAS -> tatsu_bias -> PBIAS NBIAS VX VOCM VCMB -> tatsu_ota -> OUTP OUTN -> ADC 1 pF per side
                                                       ^              |
                                                       +-- CMC -- tatsu_cmfb (P1, P2, VOCM, VCMB)
@@ -40,13 +41,14 @@ The leaf cells are xschem schematics in cells/, netlisted by the build. The top 
 | Cell | Contents |
 |---|---|
 | tatsu_clkgen | cross-coupled NOR non-overlap generator, RC-timed early phase P1E |
-| tatsu_bootdrv | bootstrapped inverter with 1 pF boost capacitor, precharge clamps and a reset sequence, one per boosted phase |
-| tatsu_core | S1 to S4 (nfet_01v8_lvt), three tatsu_bootdrv, two 1 pF hold capacitors of four 250 fF units each |
-| tatsu_ota | two-stage Miller OTA, nfet_01v8_lvt input pair of 121 um2 per device in weak inversion, 4 pF Miller capacitors with nulling resistors, a first-stage common-mode amplifier whose reference is CMC, neutralising capacitors against the track-phase kick |
-| tatsu_cmfb | switched-capacitor CMFB, 0.25 pF sense and refresh capacitors, refreshed in track and placed across the sense capacitors in hold |
-| tatsu_bias | IBIAS mirrors, VX from a replica of the input pair, VOCM and VCMB from kit resistors and replicas |
+| tatsu_bootdrv | differential bootstrapped inverter, one per boosted phase: two cross-coupled halves with 0.70 pF boost capacitors, precharged from RAIL by switches gated by the other half's output, and cascoded pull-downs |
+| tatsu_boostrail | RAIL fed by a 40 uA mirror of IBIAS, clamped by two stacked nfet_01v8_lvt devices with both gates on the top drain and decoupled by 8.2 pF |
+| tatsu_core | S1 to S4 (nfet_01v8_lvt), three tatsu_bootdrv, a dummy gate load on each driver's unused output and pads that give the three boosted gates equal loads, two 1 pF hold capacitors of four 250 fF units each |
+| tatsu_ota | two-stage Miller OTA, nfet_01v8_lvt input pair of 121 um2 per device in weak inversion, 10 pF Miller capacitors with nulling resistors, 4 pF on each output, a first-stage common-mode amplifier whose reference is CMC, neutralising capacitors against the track-phase kick |
+| tatsu_cmfb | switched-capacitor CMFB, 0.2 pF sense and 0.4 pF refresh capacitors, refreshed in track and placed across the sense capacitors in hold |
+| tatsu_bias | IBIAS mirrors, VX from a replica of the input pair, VOCM as a resistor divider of an nfet_01v8_lvt diode near its zero temperature coefficient, VCMB from a replica |
 
-The design notes in doc/notes/ record each failure met on the way, with its cause and fix. The review of the plan is kept in doc/design_review.rst, and the operating conditions and timing in doc/datasheet.md.
+The design notes in doc/notes/ record each failure met on the way, with its cause and fix. The review of the plan, with the comparison of the first and the present driver, is kept in doc/design_review.rst, the operating conditions and timing in doc/datasheet.md, and the runs at the crossed corners in doc/crossed_corners.md.
 
 ## Results
 
@@ -94,7 +96,13 @@ The tests of the measurement scripts run with:
 
     make test
 
-CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs `make check`: it netlists every schematic, runs `signoff run` on every configuration in signoff/, prints signoff/pending and runs the tests. One bench at one corner runs with `make sim BENCH=function CORNER=ss`, and the gate-drive window of the drivers with `make driver-window`.
+CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs `make check`: it netlists every schematic, runs `signoff run` on every configuration in signoff/, prints signoff/pending and runs the tests. One bench at one corner runs with `make sim BENCH=function CORNER=ss`, and the gate-drive window of the drivers at its five points with `make driver-window`.
+
+The crossed corners (ss at 1.4 V, ff at 1.1 V, and ss with low and ff with high resistance and capacitance at both supply ends) are run outside CI, each block on its shortest bench, by
+
+    make crossed
+
+which uses signoff/crossed/tatsu_crossed.toml and writes doc/crossed_corners.md through meas/crossed_table.tcl.
 
 ## Tools
 
