@@ -65,7 +65,7 @@ The plan was reviewed before design work began by reading and calculation, witho
    * - R11
      - A diode clamp hung on a boosted gate keeps conducting after the boost edge and discharges the floating gate by 0.4 to 0.5 V over the phase, and by about 100 mV within the stability window. S1 would then sample with almost no overdrive, and the 10 mV gate guard could never pass.
      - serious
-     - The clamps act only on the precharge of the boost capacitor in the off phase (top plate held one PMOS drop above VSS, bottom plate lifted to one PMOS drop below VDD), so no clamp conducts from a gate while it is high. The gate level is judged at the end of its phase.
+     - The clamps act only on the precharge of the boost capacitor in the off phase, so no clamp conducts from a gate while it is high. In the first driver the top plate was held one PMOS drop above VSS and the bottom plate lifted to one PMOS drop below VDD. In the differential driver each top plate is precharged from the rail through a switch gated by the other half's output, which is low while this half's gate is high. The gate level is judged at the end of its phase.
      - review_gate_level_ss, review_gate_level_ff, review_gate_ceiling and review_gate_droop rows, and the gate guard of the stability bench
    * - R12
      - The first driver was a single-ended bootstrapped inverter sequenced by an RC-timed reset pulse and about 34 logic devices, with single-PMOS precharge clamps, not the differential bootstrapped inverter with cascoded diode-connected clamps of the specification. At ss, 1.4 V, 0 C its output PMOS reached 1.921 V gate to source, 29 mV from the limit, and its 40 ns reset pulse was timed by a resistor and a capacitor whose corners the locked corners never cross with the transistors'.
@@ -85,13 +85,13 @@ The plan was reviewed before design work began by reading and calculation, witho
    * - R15
      - The mismatch row passed by its draw. Over 100 seeds at ss, 1.1 V, 0 C the output sigma was 1.2 mV, and the worst of three disjoint sets of 30 seeds was 3.85, 3.97 and 4.26 mV. Reordering the netlist had moved the CI's worst from 2.95 to 3.85 mV.
      - serious
-     - Output sigma budgeted at 1.05 mV over 100 seeds, and the loads' share of the input offset cut. The margin that was won came mostly from removing a mean error of -1.6 mV, which the larger Miller capacitors had caused through the track-phase kick, by resizing the neutralising capacitors. The sigma of MM100_SIGMA mV still misses the 1.05 mV budget, but every seed of the row lies below MM100_WORST30 mV.
+     - Output sigma budgeted at 1.05 mV over 100 seeds, and the loads' share of the input offset cut. The margin that was won came mostly from removing a mean error of -1.6 mV, which the larger Miller capacitors had caused through the track-phase kick, by resizing the neutralising capacitors. Over 100 seeds the sigma is 1.33 to 1.44 mV and still misses the 1.05 mV budget, but every seed of the row lies below 3.38 mV.
      - held_error_mismatch row, and the mean and sigma over 100 seeds in the README
    * - R16
      - The output common mode in hold was about 0.61 V at ss, 1.4 V, 0 C against a VOCM of 0.55 V, and the plan allowed VOCM up to 0.65 V, where S3 passes 0.85 V with 0.14 V of overdrive at a 1.66 V gate. VOCM came from a fixed current into one resistor, so it followed the resistor corner and left the window by far at the crossed resistor corners (0.44 to 0.67 V).
      - minor
      - VOCM within 0.50 to 0.60 V at every corner and crossed corner. It is now a resistor divider of an nfet_01v8_lvt diode near its zero-temperature-coefficient point, so only the resistor ratio enters.
-     - review_output_cm row, and the held runs in doc/crossed_corners.md
+     - review_output_cm and review_cm_error rows, and the held runs in doc/crossed_corners.md
    * - R17
      - The boosted level is k (Vpre + Vkick), because the gate load is discharged every off phase, not Vpre plus a share of the kick. With the level proportional to k the capacitor corners move it by about 6 % at k = 0.77, and a supply-referred kick gives 1.43 V at ff, 1.1 V, 70 C. The first driver read 1.523 V there against the 1.56 V floor.
      - serious

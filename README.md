@@ -52,37 +52,55 @@ The design notes in doc/notes/ record each failure met on the way, with its caus
 
 ## Results
 
-Every figure below comes from the whole circuit with every cell simulated from its schematic (junction areas and estimated wire loads, no extracted layout yet), from the whole `signoff run signoff/tatsu.toml` of a clean-clone `bash .ci/run` on the design as of commit cc400b2. The corners are tt (1.2 V, 27 C), ss (1.1 V, 0 C, high resistance and capacitance) and ff (1.4 V, 70 C, low resistance and capacitance). The worst value sets the result.
+Every figure below comes from the whole circuit with every cell simulated from its schematic (junction areas and estimated wire loads, no extracted layout yet), from the whole `signoff run signoff/tatsu.toml` of a clean-clone `bash .ci/run` on the design as of commit 56bd096. The corners are tt (1.2 V, 27 C), ss (1.1 V, 0 C, high resistance and capacitance) and ff (1.4 V, 70 C, low resistance and capacitance). The worst value sets the result.
 
 | Row | Limit | Worst | Where | Other corners | Status |
 |---|---|---|---|---|---|
-| function_tt, held error, 16 samples of a sine at fclk/16 | at most 4 mV | 0.39 mV | tt | | met |
-| function | at most 4 mV | 1.11 mV | ss | 0.39 (tt), 0.74 (ff) | met |
-| sfdr, 0.8 Vppd at 31/64 fclk, 64 held samples | at least 58 dB | 77.0 dB | ss | 83.9 (tt), 77.9 (ff) | met on the schematic |
-| sfdr_stretch | at least 66 dB at tt | 83.9 dB | tt | | met (stretch) |
-| supply_current | at most 400 uA at tt | 257 uA | tt | | met |
-| held_error, vid of -0.4, 0 and 0.4 V | at most 4 mV | 1.15 mV | ss, -0.4 V | 0.29 (tt), 0.51 (ff) | met |
-| held_error_mismatch, 30 seeds | at most 4 mV | 3.85 mV | ss, 0.4 V, seed 11 | next worst 3.70 and 3.63 mV | met, with little margin |
-| pm_ota, differential loop in hold | at least 55 deg | 70.0 deg at 13.8 MHz | ff | 72.4 (tt), 74.4 (ss) | met |
-| pm_cmfb, common-mode loop in hold | at least 55 deg | 68.9 deg at 6.4 MHz | ff | 69.6 (tt), 70.8 (ss) | met |
-| noise at 70 C, an estimate from .noise and kT/C analysis | at most 150 uVrms | 190 uVrms | ff | 176 (tt), 163 (ss) | not met |
-| overstress, any terminal pair at 1.4 V | at most 1.95 V | 1.921 V | ss (MTOP gate to source in the G1E driver) | 1.791 (tt), 1.724 (ff) | met |
+| function_tt, held error, 16 samples of a sine at fclk/16 | at most 4 mV | 1.36 mV | tt | | met |
+| function | at most 4 mV | 2.43 mV | ff | 1.36 (tt), 0.51 (ss) | met |
+| sfdr, 0.8 Vppd at 31/64 fclk, 64 held samples | at least 58 dB | 70.0 dB | ff | 73.9 (tt), 73.3 (ss) | met on the schematic |
+| sfdr_stretch | at least 66 dB at tt | 73.9 dB | tt | | met (stretch) |
+| supply_current | at most 400 uA at tt | 363 uA | tt | | met |
+| held_error, vid of -0.4, 0 and 0.4 V | at most 4 mV | 2.09 mV | ff, -0.4 V | 0.96 (tt), 0.13 (ss) | met |
+| held_error_mismatch, 30 seeds | at most 4 mV | 3.37 mV | ss, -0.4 V, seed 25 | 3.27 at 0.4 V and 3.05 at 0 V, same seed | met |
+| pm_ota, differential loop in hold | at least 55 deg | 66.1 deg | ff | 67.3 (tt), 68.4 (ss) | met |
+| pm_cmfb, common-mode loop in hold | at least 55 deg | 58.9 deg | tt | 62.2 (ss), 59.4 (ff) | met |
+| noise at 70 C, an estimate from .noise and kT/C analysis | at most 150 uVrms | 169.0 uVrms | ff | 155.3 (tt), 143.7 (ss) | not met |
+| overstress, any terminal pair at 1.4 V | at most 1.95 V | 1.853 V | ss | 1.821 (tt), 1.831 (ff) | met |
 | startup after a 1 us ramp | at most 10 cycles | 1 cycle | every corner | | met |
 | model_agreement | at most 3 dB | | | | no model yet |
+| logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | as locked | | | | no self-test logic yet |
 
-The gate-drive window of the drivers is shown at its three points by `make driver-window` (the bootdrv bench, schematic): the lowest boosted level at the end of a phase is 1.740 V at ss, 1.1 V, 0 C against a floor of 1.66 V, the highest level is 1.881 V at ss, 1.4 V, 0 C against a ceiling of 1.90 V, and the lowest level is 1.577 V at ff, 1.4 V, 70 C against a floor of 1.56 V.
+The mismatch row holds with 0.63 mV to spare. Over 100 seeds at ss, 1.1 V, 0 C (`signoff sim signoff/tatsu.toml held --corner ss --samples 100 --at vid=-0.4,0,0.4`, schematic, the same circuit as that CI run), the signed held error has these statistics. The first 30 seeds are the row's.
 
-The project adds rows of its own for the cases of doc/design_review.rst, from the bootdrv bench (the clock generator driving the core) and the kick bench.
+| vid | Mean | Sigma | Worst of seeds 1 to 30 | Worst of 100 |
+|---|---|---|---|---|
+| -0.4 V | -0.19 mV | 1.43 mV | 3.37 mV (seed 25) | 3.37 mV |
+| 0 V | -0.29 mV | 1.33 mV | 3.05 mV (seed 25) | 3.05 mV |
+| 0.4 V | -0.43 mV | 1.44 mV | 3.27 mV (seed 25) | 3.27 mV |
+
+The sigma misses the 1.05 mV of the offset budget. The 121 um2 input pair alone gives about 1.0 mV at the output, and a sweep of the pair area from 121 to 250 um2 left the output sigma flat within 2 % while the noise rose (doc/notes/ota-pair-area-sweep.md).
+
+The project adds rows of its own for the cases of doc/design_review.rst, from the bootdrv bench (the clock generator and rail driving the core), the bootdrv_long bench (1024 idle clock cycles before a normal one), the kick bench and the held bench. The same CI run gives:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| review_gate_level_ss, gate level at the end of its phase | at least 1.66 V | 1.740 V | ss, 1.1 V | met |
-| review_gate_level_ff | at least 1.56 V | 1.577 V | ff, 1.4 V | met |
-| review_gate_ceiling, overshoot included | at most 1.90 V | 1.881 V | ss, 1.4 V | met |
-| review_gate_droop, G2 from 150 to 450 ns of hold | at most 10 mV | 0.28 mV | tt | met |
-| review_kick, +0.4 V after four holds at -0.4 V | at most 4 mV | 1.06 mV | ff | met |
+| review_gate_level_ss, gate level at the end of its phase | at least 1.66 V | 1.720 V | ss, 1.1 V | met |
+| review_gate_level_ff | at least 1.56 V | 1.702 V | ff, 1.1 V | met |
+| review_gate_ceiling, overshoot included | at most 1.90 V | 1.837 V | ff, 1.4 V | met |
+| review_gate_droop, G2 from 150 to 450 ns of hold | at most 10 mV | 5.18 mV | ff | met |
+| review_idle_level_ss, first track after 1024 idle cycles | at least 1.66 V | 1.723 V | ss, 1.1 V | met |
+| review_idle_level_ff | at least 1.56 V | 1.709 V | ff, 1.1 V | met |
+| review_idle_ceiling | at most 1.90 V | 1.837 V | ff, 1.4 V | met |
+| review_kick, +0.4 V after four holds at -0.4 V | at most 4 mV | 3.69 mV | ff | met, with little margin |
+| review_output_cm, held output common mode | 0.50 to 0.60 V | 0.531 V | ff | met |
+| review_cm_error, held output common mode against VOCM | at most 20 mV | 7.1 mV | ff | met |
 
-The noise estimate at ff splits into 137 uVrms of sampled noise, 2kT(Cs + Cp + Cin)/Cs^2 with Cs of 0.87 pF at low capacitance and Cin of 0.63 pF, and 132 uVrms from the OTA. Its open items, and every part of the specification not built yet, are listed in signoff/pending. The margin of the mismatch row is thin, and its worst sample depends on the order in which the netlist draws its mismatch (doc/notes/bench-mismatch-draw-order.md). The SFDR record at tt of that run gives this spectrum (doc/sfdr_tt.png, drawn by meas/spectrum_plot.tcl from its held samples, as `make sfdr CORNER=tt` does):
+The gate-drive window of the drivers is run at its five points by `make driver-window`. The point outside the locked corners, ss at 1.1 V with low capacitance, gives 1.692 V against the 1.66 V floor (doc/crossed_corners.md). The driver's figures against the first driver's are compared in doc/design_review.rst.
+
+The crossed corners (`make crossed`, 39 runs on the schematic, listed with their commands in doc/crossed_corners.md) meet every limit but noise, which is 169.0 to 169.5 uVrms at the two low-capacitance crossings at 1.1 V and 1.4 V. The thinnest margins there are pm_cmfb at 55.7 deg (ss with low resistance and capacitance, 1.1 V) and the gate level at 1.692 V (the same point).
+
+The noise estimate at ff splits into 137.5 uVrms of sampled noise, 2kT(Cs + Cp + Cin)/Cs^2 with Cs of 0.875 pF at low capacitance and Cin of 0.64 pF, and 98 uVrms from the OTA, shared about equally by the input pair, the second-stage devices, and the nulling resistors with the output current sources. Its open items, and every part of the specification not built yet, are listed in signoff/pending. The SFDR record at tt of that run gives this spectrum (doc/sfdr_tt.png, drawn by meas/spectrum_plot.tcl from its held samples, as `make sfdr CORNER=tt` does):
 
 ![Spectrum of the held samples at tt](doc/sfdr_tt.png)
 
@@ -117,4 +135,4 @@ which uses signoff/crossed/tatsu_crossed.toml and writes doc/crossed_corners.md 
 
 ## Simulation cost
 
-The first full transient of the whole circuit (the sfdr bench at tt on the schematic, 77 clock cycles, one thread) took 191 s with the machine lightly loaded and 222 s with every core busy, so a simulated clock cycle costs 2.5 to 2.9 s. A whole sign-off run simulates about 1,050 clock cycles in about 125 runs, of which the 90 mismatch runs of the held bench (5 cycles each) are the largest item. The clean-clone `bash .ci/run` took 16 minutes on 8 cores, 8 of them in the spec check and under 1 in the planted fault.
+The first full transient of the whole circuit (the sfdr bench at tt on the schematic, 77 clock cycles, one thread) took 191 s with the machine lightly loaded and 222 s with every core busy, so a simulated clock cycle costs 2.5 to 2.9 s. The bootdrv bench (4 us at a 50 ps step) takes about 2.5 minutes a run, and the bootdrv_long bench 6 to 13 s, because its step is bounded at 0.5 us through the idle cycles. The mismatch row's 90 runs of the held bench (5 cycles each) are the largest item. The clean-clone `bash .ci/run` of commit 56bd096 took 10 minutes 20 s on 8 cores. signoff reports 563 s for the spec check and 45 s for the planted fault, and `time` gave 72 minutes of user CPU time for the whole run, so 2 cores would need about 40 minutes, against the 30 minutes on 8 cores and 100 minutes on 2 cores allowed.

@@ -77,3 +77,15 @@ Whole-circuit benches on the schematic, run one bench at a time with the locked 
 | supply_current (uA) | at most 400 | 310.6 | | |
 
 The track-phase kick residue now sets the held error at tt and ff and the kick row at ff, where it was 1.06 mV before. The SFDR fell from 77.0 to 67.8 dB at ss and from 83.9 to 74.5 dB at tt, with the largest spur in bin 29 (the third harmonic) in both. Its cause has not been traced yet.
+
+## With the differential driver
+
+The same 100-seed run was made again after the differential boost driver replaced the first one (`signoff sim signoff/tatsu.toml held --corner ss --samples 100 --at vid=-0.4,0,0.4 --out build/sim-mm100 -j 4`, schematic of every cell). The OTA is unchanged, but the driver adds devices ahead of the OTA in the netlist, so every seed draws other values.
+
+| vid (V) | Mean (mV) | Sigma (mV) | Worst of seeds 1 to 30 (mV) | Worst of all 100 (mV) |
+|---|---|---|---|---|
+| -0.4 | -0.19 | 1.43 | 3.37 (seed 25) | 3.37 |
+| 0 | -0.29 | 1.33 | 3.05 (seed 25) | 3.05 |
+| 0.4 | -0.43 | 1.44 | 3.27 (seed 25) | 3.27 |
+
+The sigma is 10 to 15 % above the run with the first driver, which is about twice the sampling error of a sigma over 100 seeds, and the mean has moved by up to -0.36 mV. Neither shift was traced, and the neutralising capacitors were last tuned with the first driver's gate edges. The row still holds with 0.63 mV to spare, and the 1.05 mV sigma of the offset budget is missed by about 35 %.
