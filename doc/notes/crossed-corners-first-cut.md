@@ -48,3 +48,7 @@ The low resistor corner also puts the held common mode at 0.443 V (see above), s
 ## Held error below 0.1 mV
 
 At ss with low resistance and capacitance the held bench reads 0.085 mV at both supplies, and the sign-off tool first refused it as a figure that seemed to be printed without its unit prefix. The value is right (the held sample is 0.40009 V for a 0.4 V input), so the held and function benches of the crossed configuration list error_mv as printed, and the two runs were made again.
+
+## On the present design
+
+The runs were made again with `make crossed` after the differential driver, the VOCM divider and the larger Miller capacitors went in, and doc/crossed_corners.md now holds those runs. The gate level at ff, 1.1 V is 1.702 V, the held output common mode lies between 0.526 and 0.561 V at every crossing, and the common-mode margin at ss, 1.1 V with low resistance and capacitance is 55.7 degrees. Only the noise estimate still misses, at the two low-capacitance crossings. The same held error below 0.1 mV appeared at the locked corners, so the held bench of signoff/tatsu.toml lists its small figures as printed too.
