@@ -5,9 +5,11 @@ CORNER ?= tt
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists test check signoff sim sfdr driver-window crossed crossed-runs clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: netlists
+.PHONY: all netlists layout layout-plot test check signoff sim sfdr driver-window crossed crossed-runs clean
+
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -17,23 +19,35 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.spice > $@
 
+# magic goes on after a script error, so the GDS is written last and its absence is the failure
+layout: build/layout/tatsu_core.gds
+
+build/layout/tatsu_core.gds: layout/tatsu_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tatsu_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no $@" >&2; exit 1; }
+
+layout-plot: build/layout/tatsu_core.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/core_layout.png
+
 test:
 	tclsh tests/run.tcl
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
 
 # one bench at one corner, for example: make sim BENCH=function CORNER=ss
-sim: netlists
+sim: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the sfdr record at one corner and its spectrum plot
-sfdr: netlists
+sfdr: netlists layout
 	signoff sim $(CONFIG) sfdr --corner $(CORNER)
 	tclsh meas/spectrum_plot.tcl build/signoff/tatsu.sim.sfdr/spec/sfdr/$(CORNER)/held_samples.txt doc/sfdr_$(CORNER).png
 
 # boosted gate levels at the five points of the gate-drive window
-driver-window: netlists
+driver-window: netlists layout
 	signoff sim $(CONFIG) bootdrv --corner ss --at vdd=1.1,1.4
 	signoff sim signoff/crossed/tatsu_crossed.toml bootdrv --corner ss_rclow
 	signoff sim $(CONFIG) bootdrv --corner ff --at vdd=1.1,1.4
@@ -44,7 +58,7 @@ CROSSED_POINTS := ss-1.4 ff-1.1 ss_rclow-1.1 ff_rchigh-1.4 ff_rchigh-1.1 ss_rclo
 CROSSED_RUNS := $(foreach bench,bootdrv startup function stability held noise,$(CROSSED_POINTS:%=$(bench)-%)) \
 	overstress-ss-1.4 overstress-ss_rclow-1.4 overstress-ff_rchigh-1.4
 
-crossed: netlists
+crossed: netlists layout
 	rm -rf build/crossed
 	$(MAKE) -j 2 crossed-runs
 	tclsh meas/crossed_table.tcl doc/crossed_corners.md $(CROSSED_RUNS:%=build/crossed/%)
@@ -67,7 +81,7 @@ clean:
 	rm -rf build
 
 # what CI runs: build, sign-off of every configuration, the open items, the tests
-check: netlists
+check: netlists layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== signoff/pending"; cat signoff/pending

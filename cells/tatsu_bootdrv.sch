@@ -74,12 +74,12 @@ C {lab_pin.sym} 2080 220 0 1 {name=l44 sig_type=std_logic lab=INB}
 C {lab_pin.sym} 2120 250 0 0 {name=l45 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 220 0 0 {name=l46 sig_type=std_logic lab=VSS}
 T {pull-down, off on the first edge} 2140 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 440 0 0 {name=MPA W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 440 0 0 {name=MPA W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 410 0 0 {name=l47 sig_type=std_logic lab=top_a}
 C {lab_pin.sym} 280 440 0 1 {name=l48 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 320 470 0 0 {name=l49 sig_type=std_logic lab=RAIL}
 C {lab_pin.sym} 320 440 0 0 {name=l50 sig_type=std_logic lab=VSS}
-T {precharge from the rail while the other half is high} 340 380 0 0 0.2 0.2 {}
+T {precharge from the rail while the other half is high, 4 um so it still closes on the rail at ss with its source near 0.9 V} 340 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 660 440 0 0 {name=MD1PB W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 410 0 0 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 640 440 0 1 {name=l52 sig_type=std_logic lab=IN}
@@ -150,12 +150,12 @@ C {lab_pin.sym} 280 880 0 1 {name=l94 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 320 910 0 0 {name=l95 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 880 0 0 {name=l96 sig_type=std_logic lab=VSS}
 T {pull-down, off on the first edge} 340 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 880 0 0 {name=MPB W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 880 0 0 {name=MPB W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 850 0 0 {name=l97 sig_type=std_logic lab=top_b}
 C {lab_pin.sym} 640 880 0 1 {name=l98 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 680 910 0 0 {name=l99 sig_type=std_logic lab=RAIL}
 C {lab_pin.sym} 680 880 0 0 {name=l100 sig_type=std_logic lab=VSS}
-T {precharge from the rail while the other half is high} 700 820 0 0 0.2 0.2 {}
+T {precharge from the rail while the other half is high, 4 um so it still closes on the rail at ss with its source near 0.9 V} 700 820 0 0 0.2 0.2 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=IN}
 C {ipin.sym} 0 40 0 0 {name=p2 lab=INB}
 C {opin.sym} 0 80 0 0 {name=p3 lab=OUT}

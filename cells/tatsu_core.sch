@@ -121,42 +121,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 360 0 0 {name=CN4 model=cap_mim_m3_1 W=11
 C {lab_pin.sym} 1900 330 0 0 {name=l58 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 1900 390 0 0 {name=l59 sig_type=std_logic lab=BOTN}
 T {250 ff unit of the 2 x 4 common-centroid array} 1930 350 0 0 0.2 0.2 {}
-C {capa.sym} 1600 600 0 0 {name=CWTOPP m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 570 0 0 {name=l60 sig_type=std_logic lab=TOPP}
-C {lab_pin.sym} 1600 630 0 0 {name=l61 sig_type=std_logic lab=VSS}
-T {top plate wiring, estimated} 1630 590 0 0 0.2 0.2 {}
-C {capa.sym} 1600 700 0 0 {name=CWTOPN m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 670 0 0 {name=l62 sig_type=std_logic lab=TOPN}
-C {lab_pin.sym} 1600 730 0 0 {name=l63 sig_type=std_logic lab=VSS}
-T {top plate wiring, estimated} 1630 690 0 0 0.2 0.2 {}
-C {capa.sym} 1600 800 0 0 {name=CWBOTP m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 770 0 0 {name=l64 sig_type=std_logic lab=BOTP}
-C {lab_pin.sym} 1600 830 0 0 {name=l65 sig_type=std_logic lab=VSS}
-T {mim bottom plate to substrate and wiring, estimated} 1630 790 0 0 0.2 0.2 {}
-C {capa.sym} 1600 900 0 0 {name=CWBOTN m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 870 0 0 {name=l66 sig_type=std_logic lab=BOTN}
-C {lab_pin.sym} 1600 930 0 0 {name=l67 sig_type=std_logic lab=VSS}
-T {mim bottom plate to substrate and wiring, estimated} 1630 890 0 0 0.2 0.2 {}
-C {capa.sym} 1600 1000 0 0 {name=CWG1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 970 0 0 {name=l68 sig_type=std_logic lab=G1}
-C {lab_pin.sym} 1600 1030 0 0 {name=l69 sig_type=std_logic lab=VSS}
-T {boosted gate line, estimated} 1630 990 0 0 0.2 0.2 {}
-C {capa.sym} 1600 1100 0 0 {name=CWG1E m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 1070 0 0 {name=l70 sig_type=std_logic lab=G1E}
-C {lab_pin.sym} 1600 1130 0 0 {name=l71 sig_type=std_logic lab=VSS}
-T {boosted gate line, estimated} 1630 1090 0 0 0.2 0.2 {}
-C {capa.sym} 1600 1200 0 0 {name=CWG2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 1170 0 0 {name=l72 sig_type=std_logic lab=G2}
-C {lab_pin.sym} 1600 1230 0 0 {name=l73 sig_type=std_logic lab=VSS}
-T {boosted gate line, estimated} 1630 1190 0 0 0.2 0.2 {}
-C {capa.sym} 1600 1300 0 0 {name=CWOUTP m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 1270 0 0 {name=l74 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1600 1330 0 0 {name=l75 sig_type=std_logic lab=VSS}
-T {output route to the ota and adc, estimated} 1630 1290 0 0 0.2 0.2 {}
-C {capa.sym} 1600 1400 0 0 {name=CWOUTN m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 1370 0 0 {name=l76 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1600 1430 0 0 {name=l77 sig_type=std_logic lab=VSS}
-T {output route to the ota and adc, estimated} 1630 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 0 0 0 {name=MDUMG1 W=36 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2320 -30 0 0 {name=l201 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2280 0 0 1 {name=l202 sig_type=std_logic lab=G1_dummy}

@@ -246,7 +246,11 @@ proc flatten {netlist body path ports depth} {
                 set pins {d g s b}
                 set nodes [lrange $words 1 4]
             }
-            c - r {
+            c {
+                # a plain capacitor is a wiring load, estimated or extracted, and its dielectric is no device's
+                continue
+            }
+            r {
                 set pins {p n}
                 set nodes [lrange $words 1 2]
             }

@@ -70,6 +70,11 @@ test overstress-kit {kit devices in two levels, kit model includes skipped} -bod
     overstress [file join $folder run.sp] [file join $folder overstress.raw]
 } -result "vmax_v = 1.7\n# worst xdut.xcore.XM1 g-b at 1e-06 s"
 
+test overstress-wiring {a plain capacitor across 2.7 V is wiring, not a device} -body {
+    set folder [make_run wiring overstress_wiring_run.sp overstress_cells.spice [list @A@ 1.7 @B@ 1.6 @BODY@ -0.1]]
+    overstress [file join $folder run.sp] [file join $folder overstress.raw]
+} -result "vmax_v = 1.8\n# worst XDUT.XONE.M1 g-b at 1e-06 s"
+
 # inputs that must be refused
 
 test overstress-terminal-missing {terminal nodes left out of the raw file} -body {
