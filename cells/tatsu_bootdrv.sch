@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MD1PA W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MD1PA W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 0 0 1 {name=l2 sig_type=std_logic lab=INB}
 C {lab_pin.sym} 320 30 0 0 {name=l3 sig_type=std_logic lab=late_a_n}
 C {lab_pin.sym} 320 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {slow rise, the kick waits for the other plate to drop} 340 -60 0 0 0.2 0.2 {}
+T {slow rise, the kick waits for the other plate to drop. 0.84 um so the drawn wiring keeps the wait near 4 ns at ss} 340 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 0 0 0 {name=MD1NA W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 -30 0 0 {name=l5 sig_type=std_logic lab=late_a_n}
 C {lab_pin.sym} 640 0 0 1 {name=l6 sig_type=std_logic lab=INB}
@@ -22,12 +22,12 @@ C {lab_pin.sym} 1000 0 0 1 {name=l10 sig_type=std_logic lab=late_a_n}
 C {lab_pin.sym} 1040 30 0 0 {name=l11 sig_type=std_logic lab=late_a}
 C {lab_pin.sym} 1040 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
 T {restores the delayed edge} 1060 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 0 0 0 {name=MD2NA W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 0 0 0 {name=MD2NA W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=l13 sig_type=std_logic lab=late_a}
 C {lab_pin.sym} 1360 0 0 1 {name=l14 sig_type=std_logic lab=late_a_n}
 C {lab_pin.sym} 1400 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1400 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {restores the delayed edge} 1420 -60 0 0 0.2 0.2 {}
+T {restores the delayed edge, 0.84 um for the drawn wiring of the kick gate} 1420 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 0 0 0 {name=MK1A W=2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1760 -30 0 0 {name=l17 sig_type=std_logic lab=RAIL}
 C {lab_pin.sym} 1720 0 0 1 {name=l18 sig_type=std_logic lab=late_a}
@@ -80,12 +80,12 @@ C {lab_pin.sym} 280 440 0 1 {name=l48 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 320 470 0 0 {name=l49 sig_type=std_logic lab=RAIL}
 C {lab_pin.sym} 320 440 0 0 {name=l50 sig_type=std_logic lab=VSS}
 T {precharge from the rail while the other half is high, 4 um so it still closes on the rail at ss with its source near 0.9 V} 340 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 660 440 0 0 {name=MD1PB W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 660 440 0 0 {name=MD1PB W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 410 0 0 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 640 440 0 1 {name=l52 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 680 470 0 0 {name=l53 sig_type=std_logic lab=late_b_n}
 C {lab_pin.sym} 680 440 0 0 {name=l54 sig_type=std_logic lab=VDD}
-T {slow rise, the kick waits for the other plate to drop} 700 380 0 0 0.2 0.2 {}
+T {slow rise, the kick waits for the other plate to drop. 0.84 um so the drawn wiring keeps the wait near 4 ns at ss} 700 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 440 0 0 {name=MD1NB W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1040 410 0 0 {name=l55 sig_type=std_logic lab=late_b_n}
 C {lab_pin.sym} 1000 440 0 1 {name=l56 sig_type=std_logic lab=IN}
@@ -98,12 +98,12 @@ C {lab_pin.sym} 1360 440 0 1 {name=l60 sig_type=std_logic lab=late_b_n}
 C {lab_pin.sym} 1400 470 0 0 {name=l61 sig_type=std_logic lab=late_b}
 C {lab_pin.sym} 1400 440 0 0 {name=l62 sig_type=std_logic lab=VDD}
 T {restores the delayed edge} 1420 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1740 440 0 0 {name=MD2NB W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 440 0 0 {name=MD2NB W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1760 410 0 0 {name=l63 sig_type=std_logic lab=late_b}
 C {lab_pin.sym} 1720 440 0 1 {name=l64 sig_type=std_logic lab=late_b_n}
 C {lab_pin.sym} 1760 470 0 0 {name=l65 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1760 440 0 0 {name=l66 sig_type=std_logic lab=VSS}
-T {restores the delayed edge} 1780 380 0 0 0.2 0.2 {}
+T {restores the delayed edge, 0.84 um for the drawn wiring of the kick gate} 1780 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 440 0 0 {name=MK1B W=2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 410 0 0 {name=l67 sig_type=std_logic lab=RAIL}
 C {lab_pin.sym} 2080 440 0 1 {name=l68 sig_type=std_logic lab=late_b}

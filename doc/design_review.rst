@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began by reading and calculation, without simulation. Each finding below states the case that fails, its severity, the change made to the plan and the bench or run that covers it. Findings R10 and R11 came from a second reading of the plan, and R12 to R22 from a review of the first cut. R10 was reproduced in a block simulation (6.9 mV at tt) before its fix. R11 was designed out from the start, so the failing gate clamp was not simulated, and the bootdrv bench measures the droop of the driver that was built.
+The plan was reviewed before design work began by reading and calculation, without simulation. Each finding below states the case that fails, its severity, the change made to the plan and the bench or run that covers it. Findings R10 and R11 came from a second reading of the plan, R12 to R22 from a review of the first cut, and R23 to R25 from simulations of the extracted core. R10 was reproduced in a block simulation (6.9 mV at tt) before its fix. R11 was designed out from the start, so the failing gate clamp was not simulated, and the bootdrv bench measures the droop of the driver that was built.
 
 .. list-table::
    :header-rows: 1
@@ -122,6 +122,21 @@ The plan was reviewed before design work began by reading and calculation, witho
      - minor
      - The logic bench, reset test, flow violations and setup and hold slack are locked rows.
      - logic_bench, logic_reset, flow_violations, flow_setup_slack and flow_hold_slack rows, pending until the logic is built
+   * - R23
+     - With the extracted wiring the boosted levels fall, and each half's precharge switch (W 2), gated by the other half's lower level with its source near 0.88 V, stops 54 mV short of the rail at ss, 1.1 V, 0 C. The two halves' losses feed each other, and the core bench read 1.615 V against the 1.66 V floor.
+     - serious
+     - Precharge switches 4 um wide (doc/notes/layout-extracted-precharge.md).
+     - core_gate_level row of signoff/tatsu_core.toml, review_gate_level_ss row
+   * - R24
+     - The rail recovers from each edge with a time constant of about 100 ns, so on the extracted core G2 moves by up to 12.4 mV in the stability window and the loop margins cannot be read.
+     - serious
+     - Rail fed with 60 uA from a 10 uA reference, shunt devices 7 um wide (doc/notes/layout-rail-recovery.md).
+     - pm_ota and pm_cmfb rows through the stability bench's 10 mV gate guard, review_gate_droop row
+   * - R25
+     - The overstress scan counted the extracted wiring capacitances as devices, and one between two drivers' plates read 2.117 V.
+     - minor
+     - Plain capacitors are wiring and are skipped; kit capacitors are still scanned (doc/notes/overstress-wiring-capacitance.md).
+     - overstress row, overstress-wiring test
 
 Driver comparison
 -----------------

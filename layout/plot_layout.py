@@ -26,5 +26,8 @@ view.zoom_fit()
 shown = {"nwell", "diff", "tap", "poly", "li1", "met1", "met2", "met3", "capm", "met4", "met5"}
 for layer in view.each_layer():
     layer.visible = layer.name.split(".")[0] in shown and ".drawing" in layer.name
-view.save_image(png, 900, 700)
+# the image keeps the cell's aspect, 900 pixels wide
+box = view.active_cellview().cell.dbbox()
+height = int(900 * box.height() / box.width()) + 20
+view.save_image(png, 900, height)
 print(f"wrote {png}")

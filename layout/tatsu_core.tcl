@@ -484,7 +484,7 @@ proc draw_bootdrv {} {
 
         # top row under VDD
         apply $mos MK1$name sky130_fd_pr__pfet_01v8_lvt 0 16.26 2.31 [list w 2 l 0.35 {*}$gate_down]
-        apply $mos MD1P$name sky130_fd_pr__pfet_01v8 3.58 17.84 2.46 [list w 0.42 l 0.5 {*}$gate_down viagt 100]
+        apply $mos MD1P$name sky130_fd_pr__pfet_01v8 3.58 17.42 2.46 [list w 0.84 l 0.5 {*}$gate_down viagt 100]
         apply $mos MD2P$name sky130_fd_pr__pfet_01v8 6.04 17.42 2.11 [list w 0.84 l 0.15 {*}$gate_down viagt 100]
 
         # the RAIL and VDD wells reach the top edge, so that a copy flipped onto the
@@ -495,7 +495,7 @@ proc draw_bootdrv {} {
         # bottom row on VSS
         apply $mos MK2$name sky130_fd_pr__nfet_01v8 0.3 0.3 2.11 [list w 1 l 0.15 {*}$gate_up]
         apply $mos MD1N$name sky130_fd_pr__nfet_01v8 3.755 0.3 2.11 [list w 0.42 l 0.15 {*}$gate_up]
-        apply $mos MD2N$name sky130_fd_pr__nfet_01v8 6.04 0.3 2.11 [list w 0.42 l 0.15 {*}$gate_up]
+        apply $mos MD2N$name sky130_fd_pr__nfet_01v8 6.04 0.3 2.11 [list w 0.84 l 0.15 {*}$gate_up]
         apply $mos MN2$name sky130_fd_pr__nfet_01v8 8.5 0.3 2.11 [list w 2 l 0.15 {*}$gate_up]
         apply $mos MN1$name sky130_fd_pr__nfet_01v8 10.61 0.3 2.11 [list w 2 l 0.15 {*}$gate_up]
         apply $mos MC$name sky130_fd_pr__nfet_01v8 12.72 0.3 2.11 [list w 2 l 0.15 {*}$gate_up]
@@ -527,7 +527,7 @@ proc draw_bootdrv {} {
         # delay inverters
         apply $draw metal1 4.3 19.3 4.53 19.7
         apply $draw metal1 4.475 0.75 4.705 1.1
-        apply $draw metal1 4.665 1.62 4.955 18.735
+        apply $draw metal1 4.665 1.62 4.955 18.315
         apply $tap 4.665 4.955 $input_band
         apply $draw metal1 4.915 1.04 5.49 1.46
         apply $draw metal1 5.09 18.94 5.49 19.36
@@ -535,7 +535,7 @@ proc draw_bootdrv {} {
         apply $tag late_${half}_n metal1 5.19 5.5 7.24 5.8
         apply $draw metal1 6.76 19.3 6.99 19.7
         apply $draw metal1 6.76 0.75 6.99 1.1
-        apply $draw metal1 6.95 1.62 7.24 18.315
+        apply $draw metal1 6.95 2.04 7.24 18.315
         apply $draw metal1 7.2 1.04 7.69 1.46
         apply $draw metal1 7.2 18.94 7.69 19.36
         apply $draw metal1 7.39 1.04 7.69 19.36

@@ -29,8 +29,11 @@ proc wiring_caps {text nets} {
                     set ground($one) [expr {$ground($one) + $value}]
                     continue
                 }
-                dict incr coupling($one) $other 0
-                dict set coupling($one) $other [expr {[dict get $coupling($one) $other] + $value}]
+                set sum $value
+                if {[info exists coupling($one)] && [dict exists $coupling($one) $other]} {
+                    set sum [expr {$sum + [dict get $coupling($one) $other]}]
+                }
+                dict set coupling($one) $other $sum
                 if {[dict get $coupling($one) $other] > [lindex $largest($one) 1]} {
                     set largest($one) [list $other [dict get $coupling($one) $other]]
                 }

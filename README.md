@@ -36,40 +36,64 @@ In track (CLK high) the bottom plates follow the inputs through S1 and the top p
 
 ## Cells
 
-The leaf cells are xschem schematics in cells/, netlisted by the build. The top level spice/tatsu.spice is hand-written SPICE.
+The leaf cells are xschem schematics in cells/, netlisted by the build. The top level spice/tatsu.spice is hand-written SPICE. The schematic of tatsu_core carries no wire loads, because its layout is drawn and every bench simulates the extracted core.
 
 | Cell | Contents |
 |---|---|
 | tatsu_clkgen | cross-coupled NOR non-overlap generator, RC-timed early phase P1E |
 | tatsu_bootdrv | differential bootstrapped inverter, one per boosted phase: two cross-coupled halves with 0.70 pF boost capacitors, precharged from RAIL by switches gated by the other half's output, and cascoded pull-downs |
-| tatsu_boostrail | RAIL fed by a 40 uA mirror of IBIAS, clamped by two stacked nfet_01v8_lvt devices with both gates on the top drain and decoupled by 8.2 pF |
-| tatsu_core | S1 to S4 (nfet_01v8_lvt), three tatsu_bootdrv, a dummy gate load on each driver's unused output and pads that give the three boosted gates equal loads, two 1 pF hold capacitors of four 250 fF units each |
+| tatsu_boostrail | RAIL fed by a 60 uA mirror of IBIAS, clamped by two stacked nfet_01v8_lvt devices with both gates on the top drain and decoupled by 8.2 pF |
+| tatsu_core | S1 to S4 (nfet_01v8_lvt), three tatsu_bootdrv, a dummy gate load on each driver's unused output and pads that give the three boosted gates equal loads, two 1 pF hold capacitors of four 250 fF units each. Drawn in layout/tatsu_core.tcl, and simulated from its extracted layout |
 | tatsu_ota | two-stage Miller OTA, nfet_01v8_lvt input pair of 121 um2 per device in weak inversion, 10 pF Miller capacitors with nulling resistors, 4 pF on each output, a first-stage common-mode amplifier whose reference is CMC, neutralising capacitors against the track-phase kick |
 | tatsu_cmfb | switched-capacitor CMFB, 0.2 pF sense and 0.4 pF refresh capacitors, refreshed in track and placed across the sense capacitors in hold |
 | tatsu_bias | IBIAS mirrors, VX from a replica of the input pair, VOCM as a resistor divider of an nfet_01v8_lvt diode near its zero temperature coefficient, VCMB from a replica |
 
 The design notes in doc/notes/ record each failure met on the way, with its cause and fix. The review of the plan, with the comparison of the first and the present driver, is kept in doc/design_review.rst, the operating conditions and timing in doc/datasheet.md, and the runs at the crossed corners in doc/crossed_corners.md.
 
+## Layout
+
+The core is drawn by one Magic script, layout/tatsu_core.tcl, from the kit's device generators, with every wire a rectangle placed by the script. `make layout` writes build/layout/tatsu_core.gds, and signoff/tatsu_core.toml runs its DRC (KLayout's deck and Magic's full rules), its LVS and its capacitance extraction, and simulates the extracted core at tt, ss and ff. signoff/tatsu.toml gives tatsu_core this layout, so every full-circuit bench simulates the extracted core, and the other cells from their schematics.
+
+![Layout of tatsu_core](doc/core_layout.png)
+
+The three drivers stand in a column at the left edge (G1 at the bottom, G1E flipped onto the shared VDD rail, G2 at the top), with their dummy loads and gate pads beside them. Next comes the switch column, with S1 and S3 of each side in mirrored pairs about the array's centre line, S2P and S2N at the centre line and S4 beside them, and the three gate trunks on metal3 along its left side. The hold capacitors are a 4 by 6 array of 11.03 um cap_mim_m3_1 units, the inner 2 by 4 of them common-centroid (A B B A over B A A B) and the outer 16 dummies on VSS. The top plates leave through a channel between the two active rows on metal4, over a metal3 shield on VSS, with metal5 bridges where a stub crosses the other side's line, and reach S2 on the left and the TOPP and TOPN ports on the right. No clock or gate line crosses the array. The core is 165.5 by 62.0 um (10,259 um2), and the picture above is drawn from the GDS by layout/plot_layout.py (`make layout-plot`).
+
+Extraction adds this wiring capacitance (build/signoff/tatsu_core/netlists/tatsu_core.spice from `signoff run signoff/tatsu_core.toml`, read by meas/wiring_caps.tcl). "In all" counts every coupling, and the couplings between the plates of one capacitor, which the extraction adds on top of the device model, are in it.
+
+| Net | Estimate in the schematic | To VSS | In all | Largest coupling |
+|---|---|---|---|---|
+| TOPP, TOPN | 10 fF | 17.7 fF | 75.5 fF | 46.8 fF to its bottom plate, 8.9 fF between TOPP and TOPN |
+| BOTP, BOTN | 30 fF | 32.4 fF | 98.4 fF | 46.8 fF to its top plate |
+| G1 | 20 fF | 8.8 fF | 31.6 fF | 3.8 fF to the dummy output of its driver |
+| G1E | 20 fF | 8.8 fF | 27.4 fF | 3.8 fF to the dummy output of its driver |
+| G2 | 20 fF | 11.1 fF | 31.8 fF | 3.9 fF to the dummy output of its driver |
+| OUTP, OUTN | 20 fF | 3.1 fF | 7.9 to 8.1 fF | 1.5 fF to the input of its side |
+| top plate of a boost capacitor | none | 4.0 to 4.4 fF | 40.9 fF | 32.8 fF to its bottom plate |
+
+Each top plate of the array sees about 11 fF of routing beside its 17.7 fF to VSS, against the 10 fF of the estimate, and each gate line about 12 fF more than estimated. The P and N sides agree within 0.1 fF. The gate lines' extra load and the precharge of the drivers changed two cells after extraction (R23 and R24 in doc/design_review.rst). The plate-to-plate coupling probably counts part of the MIM device twice. It is in parallel with the hold capacitors, where the flip-around gain does not depend on it, and with each boost capacitor, where it raises the boosted level by about 4 mV by calculation.
+
 ## Results
 
-Every figure below comes from the whole circuit with every cell simulated from its schematic (junction areas and estimated wire loads, no extracted layout yet), from the whole `signoff run signoff/tatsu.toml` of a clean-clone `bash .ci/run` on the design as of commit 56bd096. The corners are tt (1.2 V, 27 C), ss (1.1 V, 0 C, high resistance and capacitance) and ff (1.4 V, 70 C, low resistance and capacitance). The worst value sets the result.
+Every figure below comes from the whole circuit with the extracted core (tatsu_core from its drawn layout, capacitance only) and every other cell from its schematic (junction areas and estimated wire loads), from the whole `signoff run signoff/tatsu.toml` of a clean-clone `bash .ci/run` on the design as of commit @COMMIT@. The corners are tt (1.2 V, 27 C), ss (1.1 V, 0 C, high resistance and capacitance) and ff (1.4 V, 70 C, low resistance and capacitance). The worst value sets the result.
 
 | Row | Limit | Worst | Where | Other corners | Status |
 |---|---|---|---|---|---|
-| function_tt, held error, 16 samples of a sine at fclk/16 | at most 4 mV | 1.36 mV | tt | | met |
-| function | at most 4 mV | 2.43 mV | ff | 1.36 (tt), 0.51 (ss) | met |
-| sfdr, 0.8 Vppd at 31/64 fclk, 64 held samples | at least 58 dB | 70.0 dB | ff | 73.9 (tt), 73.3 (ss) | met on the schematic |
-| sfdr_stretch | at least 66 dB at tt | 73.9 dB | tt | | met (stretch) |
-| supply_current | at most 400 uA at tt | 363 uA | tt | | met |
-| held_error, vid of -0.4, 0 and 0.4 V | at most 4 mV | 2.09 mV | ff, -0.4 V | 0.96 (tt), 0.13 (ss) | met |
-| held_error_mismatch, 30 seeds | at most 4 mV | 3.37 mV | ss, -0.4 V, seed 25 | 3.27 at 0.4 V and 3.05 at 0 V, same seed | met |
-| pm_ota, differential loop in hold | at least 55 deg | 66.1 deg | ff | 67.3 (tt), 68.4 (ss) | met |
+| function_tt, held error, 16 samples of a sine at fclk/16 | at most 4 mV | 1.37 mV | tt | | met |
+| function | at most 4 mV | 2.29 mV | ff | 1.37 (tt), 0.70 (ss) | met |
+| sfdr, 0.8 Vppd at 31/64 fclk, 64 held samples | at least 58 dB | 68.5 dB | ss | 75.7 (tt), 71.0 (ff) | met on the extracted core |
+| sfdr_stretch | at least 66 dB at tt | 75.7 dB | tt | | met (stretch) |
+| supply_current | at most 400 uA at tt | 373 uA | tt | | met |
+| held_error, vid of -0.4, 0 and 0.4 V | at most 4 mV | 1.88 mV | ff, 0.4 V | 0.96 (tt), 0.10 (ss) | met |
+| held_error_mismatch, 30 seeds | at most 4 mV | 3.55 mV | ss, 0.4 V, seed 12 | 3.55 at -0.4 V and 3.26 at 0 V, same seed | met |
+| pm_ota, differential loop in hold | at least 55 deg | 65.9 deg | ff | 67.2 (tt), 68.4 (ss) | met |
 | pm_cmfb, common-mode loop in hold | at least 55 deg | 58.9 deg | tt | 62.2 (ss), 59.4 (ff) | met |
-| noise at 70 C, an estimate from .noise and kT/C analysis | at most 150 uVrms | 169.0 uVrms | ff | 155.3 (tt), 143.7 (ss) | not met |
-| overstress, any terminal pair at 1.4 V | at most 1.95 V | 1.853 V | ss | 1.821 (tt), 1.831 (ff) | met |
+| noise at 70 C, an estimate from .noise and kT/C analysis | at most 150 uVrms | 169.7 uVrms | ff | 155.9 (tt), 144.2 (ss) | not met |
+| overstress, any terminal pair of a device at 1.4 V | at most 1.95 V | 1.866 V | ff | 1.840 (tt), 1.841 (ss) | met |
 | startup after a 1 us ramp | at most 10 cycles | 1 cycle | every corner | | met |
 | model_agreement | at most 3 dB | | | | no model yet |
 | logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | as locked | | | | no self-test logic yet |
+
+On the schematic (commit 56bd096, before the core was drawn) the worst figures were 70.0 dB of SFDR at ff, 363 uA, 3.37 mV of mismatch error and 1.853 V of overstress. The extracted core costs 1.5 dB of SFDR at the worst corner, now ss, and the rail's larger feed (R24) costs 10 uA.
 
 The mismatch row holds with 0.63 mV to spare. Over 100 seeds at ss, 1.1 V, 0 C (`signoff sim signoff/tatsu.toml held --corner ss --samples 100 --at vid=-0.4,0,0.4`, schematic, the same circuit as that CI run), the signed held error has these statistics. The first 30 seeds are the row's.
 
@@ -81,26 +105,28 @@ The mismatch row holds with 0.63 mV to spare. Over 100 seeds at ss, 1.1 V, 0 C (
 
 The sigma misses the 1.05 mV of the offset budget. The 121 um2 input pair alone gives about 1.0 mV at the output, and a sweep of the pair area from 121 to 250 um2 left the output sigma flat within 2 % while the noise rose (doc/notes/ota-pair-area-sweep.md).
 
-The project adds rows of its own for the cases of doc/design_review.rst, from the bootdrv bench (the clock generator and rail driving the core), the bootdrv_long bench (1024 idle clock cycles before a normal one), the kick bench and the held bench. The same CI run gives:
+The project adds rows of its own for the cases of doc/design_review.rst, from the bootdrv bench (the clock generator and rail driving the core), the bootdrv_long bench (1024 idle clock cycles before a normal one), the kick bench and the held bench. The same CI run gives, on the extracted core:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| review_gate_level_ss, gate level at the end of its phase | at least 1.66 V | 1.720 V | ss, 1.1 V | met |
-| review_gate_level_ff | at least 1.56 V | 1.702 V | ff, 1.1 V | met |
-| review_gate_ceiling, overshoot included | at most 1.90 V | 1.837 V | ff, 1.4 V | met |
-| review_gate_droop, G2 from 150 to 450 ns of hold | at most 10 mV | 5.18 mV | ff | met |
-| review_idle_level_ss, first track after 1024 idle cycles | at least 1.66 V | 1.723 V | ss, 1.1 V | met |
-| review_idle_level_ff | at least 1.56 V | 1.709 V | ff, 1.1 V | met |
-| review_idle_ceiling | at most 1.90 V | 1.837 V | ff, 1.4 V | met |
-| review_kick, +0.4 V after four holds at -0.4 V | at most 4 mV | 3.69 mV | ff | met, with little margin |
+| review_gate_level_ss, lowest gate level after the edge of its phase | at least 1.66 V | 1.687 V | ss, 1.1 V | met |
+| review_gate_level_ff | at least 1.56 V | 1.684 V | ff, 1.1 V | met |
+| review_gate_ceiling, overshoot included | at most 1.90 V | 1.867 V | ff, 1.4 V | met |
+| review_gate_droop, G2 from 150 to 450 ns of hold | at most 10 mV | 2.86 mV | ff | met |
+| review_idle_level_ss, first track after 1024 idle cycles | at least 1.66 V | 1.693 V | ss, 1.1 V | met |
+| review_idle_level_ff | at least 1.56 V | 1.699 V | ff, 1.1 V | met |
+| review_idle_ceiling | at most 1.90 V | 1.862 V | ff, 1.4 V | met |
+| review_kick, +0.4 V after four holds at -0.4 V | at most 4 mV | 3.55 mV | ff | met, with little margin |
 | review_output_cm, held output common mode | 0.50 to 0.60 V | 0.531 V | ff | met |
-| review_cm_error, held output common mode against VOCM | at most 20 mV | 7.1 mV | ff | met |
+| review_cm_error, held output common mode against VOCM | at most 20 mV | 7.0 mV | ff | met |
+
+signoff/tatsu_core.toml adds one row on the core alone, from the core bench (the clock generator and the rail as schematics driving the extracted core, third cycle): core_gate_level, the lowest level of G1, G1E and G2 after their edges, at least 1.66 V at every corner. Its `signoff run` in the same CI run gives 1.681 V at ss, 1.701 V at tt and 1.755 V at ff, with a highest level of 1.867 V at ff (core_gate_ceiling, at most 1.90 V), and ends in SIGNOFF PASS with DRC, LVS and the planted layout fault.
 
 The gate-drive window of the drivers is run at its five points by `make driver-window`. The point outside the locked corners, ss at 1.1 V with low capacitance, gives 1.692 V against the 1.66 V floor (doc/crossed_corners.md). The driver's figures against the first driver's are compared in doc/design_review.rst.
 
 The crossed corners (`make crossed`, 39 runs on the schematic, listed with their commands in doc/crossed_corners.md) meet every limit but noise, which is 169.0 to 169.5 uVrms at the two low-capacitance crossings at 1.1 V and 1.4 V. The thinnest margins there are pm_cmfb at 55.7 deg (ss with low resistance and capacitance, 1.1 V) and the gate level at 1.692 V (the same point).
 
-The noise estimate at ff splits into 137.5 uVrms of sampled noise, 2kT(Cs + Cp + Cin)/Cs^2 with Cs of 0.875 pF at low capacitance and Cin of 0.64 pF, and 98 uVrms from the OTA, shared about equally by the input pair, the second-stage devices, and the nulling resistors with the output current sources. Its open items, and every part of the specification not built yet, are listed in signoff/pending. The SFDR record at tt of that run gives this spectrum (doc/sfdr_tt.png, drawn by meas/spectrum_plot.tcl from its held samples, as `make sfdr CORNER=tt` does):
+The noise estimate at ff splits into 138.4 uVrms of sampled noise, 2kT(Cs + Cp + Cin)/Cs^2 with Cs of 0.875 pF at low capacitance, 28.7 fF of extracted wiring on the top plate and Cin of 0.64 pF, and 98 uVrms from the OTA, shared about equally by the input pair, the second-stage devices, and the nulling resistors with the output current sources. Its open items, and every part of the specification not built yet, are listed in signoff/pending. The SFDR record at tt of that run gives this spectrum (doc/sfdr_tt.png, drawn by meas/spectrum_plot.tcl from its held samples, as `make sfdr CORNER=tt` does):
 
 ![Spectrum of the held samples at tt](doc/sfdr_tt.png)
 
@@ -114,7 +140,7 @@ The tests of the measurement scripts run with:
 
     make test
 
-CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs `make check`: it netlists every schematic, runs `signoff run` on every configuration in signoff/, prints signoff/pending and runs the tests. One bench at one corner runs with `make sim BENCH=function CORNER=ss`, and the gate-drive window of the drivers at its five points with `make driver-window`.
+CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs `make check`: it netlists every schematic, draws the core (`make layout`), runs `signoff run` on every configuration in signoff/ (tatsu.toml for the whole circuit, tatsu_core.toml for the drawn core), prints signoff/pending and runs the tests. Only a last line of SIGNOFF PASS is a sign-off, and tatsu.toml ends in SIGNOFF OPEN while rows stand in signoff/pending. The layout picture is redrawn with `make layout-plot`. One bench at one corner runs with `make sim BENCH=function CORNER=ss`, and the gate-drive window of the drivers at its five points with `make driver-window`.
 
 The crossed corners (ss at 1.4 V, ff at 1.1 V, and ss with low and ff with high resistance and capacitance at both supply ends) are run outside CI, each block on its shortest bench, by
 
@@ -131,7 +157,9 @@ which uses signoff/crossed/tatsu_crossed.toml and writes doc/crossed_corners.md 
 | xschem | netlists the leaf schematics (cells/xschemrc adds cells/ to the kit's library path) |
 | tclsh 8.6 with tcllib | the measurement scripts in meas/ and their tests in tests/ |
 | gnuplot (Debian's gnuplot-nox) | the spectrum plot of `make sfdr` |
-| SKY130 (sky130A under PDK_ROOT) | device models and xschem symbols |
+| Magic | draws the core from layout/tatsu_core.tcl with the kit's device generators, and extracts it inside signoff |
+| netgen and KLayout | LVS and the kit's DRC deck, run by signoff. KLayout's Python module ($PYTHON_EXE) draws doc/core_layout.png |
+| SKY130 (sky130A under PDK_ROOT) | device models, xschem symbols and Magic's technology |
 
 ## Simulation cost
 
