@@ -414,27 +414,22 @@ proc draw_bootdrv {} {
 
     # half a is drawn right of the center line and half b is its mirror image,
     # so the lambdas take u, the distance from the center line
-    set draw {{layer u0 y0 u1 y1} {
+    set span {{u0 u1} {
         upvar 1 center center side side
         if {$side > 0} {
-            set x0 [expr {$center + $u0}]
-            set x1 [expr {$center + $u1}]
-        } else {
-            set x0 [expr {$center - $u1}]
-            set x1 [expr {$center - $u0}]
+            return [list [format %.3f [expr {$center + $u0}]] [format %.3f [expr {$center + $u1}]]]
         }
-        rect $layer [format %.3f $x0] $y0 [format %.3f $x1] $y1
+        return [list [format %.3f [expr {$center - $u1}]] [format %.3f [expr {$center - $u0}]]]
+    }}
+    set draw {{layer u0 y0 u1 y1} {
+        upvar 1 center center side side span span
+        lassign [apply $span $u0 $u1] x0 x1
+        rect $layer $x0 $y0 $x1 $y1
     }}
     set tag {{name layer u0 y0 u1 y1} {
-        upvar 1 center center side side
-        if {$side > 0} {
-            set x0 [expr {$center + $u0}]
-            set x1 [expr {$center + $u1}]
-        } else {
-            set x0 [expr {$center - $u1}]
-            set x1 [expr {$center - $u0}]
-        }
-        net $name $layer [format %.3f $x0] $y0 [format %.3f $x1] $y1
+        upvar 1 center center side side span span
+        lassign [apply $span $u0 $u1] x0 x1
+        net $name $layer $x0 $y0 $x1 $y1
     }}
     set mos {{name type u y size params} {
         upvar 1 center center side side
@@ -447,7 +442,7 @@ proc draw_bootdrv {} {
     }}
     # via1 in the middle of a vertical wire where it meets a track
     set tap {{u0 u1 band} {
-        upvar 1 center center side side draw draw
+        upvar 1 center center side side draw draw span span
         set u [expr {($u0 + $u1) / 2.0}]
         set y [expr {([lindex $band 0] + [lindex $band 1]) / 2.0}]
         apply $draw via1 [expr {$u - 0.13}] [expr {$y - 0.13}] [expr {$u + 0.13}] [expr {$y + 0.13}]

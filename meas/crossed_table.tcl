@@ -94,6 +94,31 @@ proc applies {name corner} {
     return 1
 }
 
+# how a run simulated tatsu_core, from the netlists that signoff wrote for it
+proc core_source {folder} {
+    set netlists [glob -nocomplain -directory [file join $folder spec] */*/cells.spice]
+    if {![llength $netlists]} {
+        error "no cells.spice under spec"
+    }
+    set sources {}
+    foreach path $netlists {
+        set text [read_text $path]
+        if {![regexp -line -nocase {^\.subckt\s+tatsu_core\s} $text]} {
+            error "$path has no subcircuit tatsu_core"
+        }
+        if {[regexp -line -nocase {^\*\s*tatsu_core, extracted by Magic} $text]} {
+            lappend sources extracted
+        } else {
+            lappend sources schematic
+        }
+    }
+    set sources [lsort -unique $sources]
+    if {[llength $sources] > 1} {
+        error "runs with both the extracted and the schematic tatsu_core"
+    }
+    return $sources
+}
+
 proc run_line {folder} {
     global blocks
     lassign [read_command $folder] command bench corner vdd
@@ -133,7 +158,7 @@ proc run_line {folder} {
     }
     set block [expr {[dict exists $blocks $bench] ? [dict get $blocks $bench] : $bench}]
     set cells [list [file tail $folder] $block $bench $corner [format "%.2f V" $vdd] [join $figures ", "] $verdict]
-    return [list $cells $command]
+    return [list $cells $command [core_source $folder]]
 }
 
 proc table_line {cells} {
@@ -149,17 +174,28 @@ proc main {arguments} {
 
     set results {}
     set commands {}
+    set sources {}
     foreach folder $folders {
         if {[catch {run_line $folder} line]} {
             error "$folder: $line"
         }
-        lassign $line cells command
+        lassign $line cells command source
         lappend results [table_line $cells]
         lappend commands [table_line [list [lindex $cells 0] "`$command`"]]
+        lappend sources $source
+    }
+    set sources [lsort -unique $sources]
+    if {[llength $sources] > 1} {
+        error "some runs simulated the extracted tatsu_core and some its schematic"
+    }
+    if {$sources eq "extracted"} {
+        set origin "every figure in it comes from the extracted layout of tatsu_core, with the other cells simulated from their schematics"
+    } else {
+        set origin "every figure in it is from the schematic"
     }
 
     set text "# Crossed corners\n\n"
-    append text "This table was written by meas/crossed_table.tcl from the [llength $folders] runs of signoff sim listed under Commands, and every figure in it is from the schematic. "
+    append text "This table was written by meas/crossed_table.tcl from the [llength $folders] runs of signoff sim listed under Commands, and $origin. "
     append text "Each figure is the worst of its run, followed by its limit, and a row whose name ends in a process (such as gate_level_ss) is judged only at the corners of that process.\n\n"
     append text "## Results\n\n"
     append text "| Run | Block | Bench | Corner | Supply | Figures | Status |\n|---|---|---|---|---|---|---|\n"

@@ -6,10 +6,14 @@ set work [work_folder crossed]
 set header "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
 
 # a run folder as signoff sim leaves it, with the command that the Makefile records
-proc make_run {name command table values} {
+proc make_run {name command table values {core "* tatsu_core, extracted by Magic\n.subckt tatsu_core a b\n.ends\n"}} {
     set folder [file join $::work $name]
     file delete -force $folder
     file mkdir [file join $folder spec]
+    if {$core ne ""} {
+        file mkdir [file join $folder spec bench corner]
+        write_file [file join $folder spec bench corner cells.spice] $core
+    }
     if {$command ne ""} {
         write_file [file join $folder command] "$command\n"
     }
@@ -69,7 +73,7 @@ test crossed-known {two runs give the known table, with the slow-process row lef
     table [bootdrv_run] [held_run]
 } -result {# Crossed corners
 
-This table was written by meas/crossed_table.tcl from the 2 runs of signoff sim listed under Commands, and every figure in it is from the schematic. Each figure is the worst of its run, followed by its limit, and a row whose name ends in a process (such as gate_level_ss) is judged only at the corners of that process.
+This table was written by meas/crossed_table.tcl from the 2 runs of signoff sim listed under Commands, and every figure in it comes from the extracted layout of tatsu_core, with the other cells simulated from their schematics. Each figure is the worst of its run, followed by its limit, and a row whose name ends in a process (such as gate_level_ss) is judged only at the corners of that process.
 
 ## Results
 
@@ -154,6 +158,34 @@ test crossed-no-command {the command file missing} -body {
 test crossed-no-supply {a command that sets no supply} -body {
     set folder [held_run]
     write_file [file join $folder command] "signoff sim signoff/crossed/tatsu_crossed.toml held --corner ss_rclow --out x -j 1\n"
+    refused $folder
+} -result {1 0 1}
+
+test crossed-schematic-core {runs on the core's schematic say so} -body {
+    set folder [make_run held-ss_rclow-1.4 \
+        "signoff sim signoff/crossed/tatsu_crossed.toml held --corner ss_rclow --at vdd=1.4 --out build/crossed/held-ss_rclow-1.4 -j 1" \
+        "$header| held_error | at most 4 | 1.25 | mV | ss_rclow vdd=1.4 | 0.5 | 1.25 | met on the schematic |\n" \
+        "row,where,value,unit,netlist\nheld_error,ss_rclow vdd=1.4,1.25,mV,schematic\n" \
+        ".subckt tatsu_core a b\n.ends\n"]
+    string match "*every figure in it is from the schematic.*" [table $folder]
+} -result 1
+
+test crossed-mixed-core {one run on the extracted core and one on its schematic} -body {
+    set extracted [bootdrv_run]
+    set folder [make_run held-ss_rclow-1.4 \
+        "signoff sim signoff/crossed/tatsu_crossed.toml held --corner ss_rclow --at vdd=1.4 --out build/crossed/held-ss_rclow-1.4 -j 1" \
+        "$header| held_error | at most 4 | 1.25 | mV | ss_rclow vdd=1.4 | 0.5 | 1.25 | met on the schematic |\n" \
+        "row,where,value,unit,netlist\nheld_error,ss_rclow vdd=1.4,1.25,mV,schematic\n" \
+        ".subckt tatsu_core a b\n.ends\n"]
+    refused $extracted $folder
+} -result {1 0 1}
+
+test crossed-no-core {a run whose netlist lacks tatsu_core} -body {
+    set folder [make_run held-ss_rclow-1.4 \
+        "signoff sim signoff/crossed/tatsu_crossed.toml held --corner ss_rclow --at vdd=1.4 --out build/crossed/held-ss_rclow-1.4 -j 1" \
+        "$header| held_error | at most 4 | 1.25 | mV | ss_rclow vdd=1.4 | 0.5 | 1.25 | met on the schematic |\n" \
+        "row,where,value,unit,netlist\nheld_error,ss_rclow vdd=1.4,1.25,mV,schematic\n" \
+        ".subckt tatsu_ota a b\n.ends\n"]
     refused $folder
 } -result {1 0 1}
 

@@ -1,6 +1,6 @@
 # Tatsu
 
-Tatsu is a fully differential track-and-hold on SKY130 for the 10-bit column ADC of a low-voltage image sensor. It samples at 1 MS/s from a 1.1 to 1.4 V supply over 0 to 70 C. Each side samples its input on the bottom plate of a 1 pF cap_mim_m3_1 capacitor, which is flipped around a two-stage Miller OTA in hold, so the held output equals the sampled input with no capacitor ratio in the gain. At 1.1 V a plain clock leaves an NMOS switch with no overdrive near mid-rail, so every sampling switch is driven by a differential bootstrapped inverter that lifts its gate above VDD. Its two halves precharge each other's boost capacitor from an internal rail of about 0.95 V, and the same rail kicks the bottom plates. The rail is clamped by a cascoded diode-connected pair of low-threshold NMOS devices, so the boosted level stays inside the 1.56 to 1.90 V window at every corner and supply, does not depend on how long the gate was off, and no clamp ever discharges a gate while it is high. A switched-capacitor loop sets the output common mode, and the references are made inside the block from the bench bias current and referred to VSS.
+Tatsu is a fully differential track-and-hold on SKY130 for the 10-bit column ADC of a low-voltage image sensor. It samples at 1 MS/s from a 1.1 to 1.4 V supply over 0 to 70 C. Each side samples its input on the bottom plate of a 1 pF cap_mim_m3_1 capacitor, which is flipped around a two-stage Miller OTA in hold, so the held output equals the sampled input with no capacitor ratio in the gain. At 1.1 V a plain clock leaves an NMOS switch with no overdrive near mid-rail, so every sampling switch is driven by a differential bootstrapped inverter that lifts its gate above VDD. Its two halves precharge each other's boost capacitor from an internal rail of about 0.95 V, and the same rail kicks the bottom plates. The rail is clamped by a cascoded diode-connected pair of low-threshold NMOS devices, so the boosted level stays inside the 1.56 to 1.90 V window at every corner and supply, does not depend on how long the gate was off, and no clamp ever discharges a gate while it is high. A switched-capacitor loop sets the output common mode, and the references are made inside the block from the bench bias current and referred to VSS. The core (the switches, the drivers and the hold capacitors) is drawn, and every bench simulates its extracted layout with the other cells as schematics.
 
 ## Block diagram
 
@@ -95,13 +95,13 @@ Every figure below comes from the whole circuit with the extracted core (tatsu_c
 
 On the schematic (commit 56bd096, before the core was drawn) the worst figures were 70.0 dB of SFDR at ff, 363 uA, 3.37 mV of mismatch error and 1.853 V of overstress. The extracted core costs 1.5 dB of SFDR at the worst corner, now ss, and the rail's larger feed (R24) costs 10 uA.
 
-The mismatch row holds with 0.63 mV to spare. Over 100 seeds at ss, 1.1 V, 0 C (`signoff sim signoff/tatsu.toml held --corner ss --samples 100 --at vid=-0.4,0,0.4`, schematic, the same circuit as that CI run), the signed held error has these statistics. The first 30 seeds are the row's.
+The mismatch row holds with about 0.44 mV to spare. Over 100 seeds at ss, 1.1 V, 0 C (`signoff sim signoff/tatsu.toml held --corner ss --samples 100 --at vid=-0.4,0,0.4`, extracted core, the same design as that CI run), the signed held error has these statistics. The first 30 seeds are the row's.
 
 | vid | Mean | Sigma | Worst of seeds 1 to 30 | Worst of 100 |
 |---|---|---|---|---|
-| -0.4 V | -0.19 mV | 1.43 mV | 3.37 mV (seed 25) | 3.37 mV |
-| 0 V | -0.29 mV | 1.33 mV | 3.05 mV (seed 25) | 3.05 mV |
-| 0.4 V | -0.43 mV | 1.44 mV | 3.27 mV (seed 25) | 3.27 mV |
+| -0.4 V | 0.00 mV | 1.35 mV | 3.56 mV (seed 12) | 3.62 mV (seed 99) |
+| 0 V | -0.09 mV | 1.24 mV | 3.27 mV (seed 12) | 3.34 mV (seed 99) |
+| 0.4 V | -0.18 mV | 1.34 mV | 3.52 mV (seed 12) | 3.63 mV (seed 99) |
 
 The sigma misses the 1.05 mV of the offset budget. The 121 um2 input pair alone gives about 1.0 mV at the output, and a sweep of the pair area from 121 to 250 um2 left the output sigma flat within 2 % while the noise rose (doc/notes/ota-pair-area-sweep.md).
 
@@ -122,9 +122,7 @@ The project adds rows of its own for the cases of doc/design_review.rst, from th
 
 signoff/tatsu_core.toml adds one row on the core alone, from the core bench (the clock generator and the rail as schematics driving the extracted core, third cycle): core_gate_level, the lowest level of G1, G1E and G2 after their edges, at least 1.66 V at every corner. Its `signoff run` in the same CI run gives 1.681 V at ss, 1.701 V at tt and 1.755 V at ff, with a highest level of 1.867 V at ff (core_gate_ceiling, at most 1.90 V), and ends in SIGNOFF PASS with DRC, LVS and the planted layout fault.
 
-The gate-drive window of the drivers is run at its five points by `make driver-window`. The point outside the locked corners, ss at 1.1 V with low capacitance, gives 1.692 V against the 1.66 V floor (doc/crossed_corners.md). The driver's figures against the first driver's are compared in doc/design_review.rst.
-
-The crossed corners (`make crossed`, 39 runs on the schematic, listed with their commands in doc/crossed_corners.md) meet every limit but noise, which is 169.0 to 169.5 uVrms at the two low-capacitance crossings at 1.1 V and 1.4 V. The thinnest margins there are pm_cmfb at 55.7 deg (ss with low resistance and capacitance, 1.1 V) and the gate level at 1.692 V (the same point).
+The gate-drive window of the drivers is run at its five points by `make driver-window`. The crossed corners (`make crossed`, 39 runs on the extracted core, listed with their commands in doc/crossed_corners.md) meet every limit but three. Noise is 169.7 to 170.2 uVrms at ff, 1.1 V and at both low-capacitance crossings. At ss with low resistance and capacitance, 1.1 V the lowest boosted level is 1.649 V against the 1.66 V floor, while the highest, at ff with high resistance and capacitance, 1.4 V, is 1.893 V against 1.90 V, so the drawn wiring has widened the level's spread over the capacitor corners beyond the window (doc/notes/layout-crossed-window.md). The same crossing gives 15.9 ns of non-overlap against the plan's 15 ns budget. Both stay in signoff/pending. The thinnest margin among the rows met there is pm_cmfb at 55.6 deg at the same crossing. The driver's figures against the first driver's are compared in doc/design_review.rst, on the schematic.
 
 The noise estimate at ff splits into 138.4 uVrms of sampled noise, 2kT(Cs + Cp + Cin)/Cs^2 with Cs of 0.875 pF at low capacitance, 28.7 fF of extracted wiring on the top plate and Cin of 0.64 pF, and 98 uVrms from the OTA, shared about equally by the input pair, the second-stage devices, and the nulling resistors with the output current sources. Its open items, and every part of the specification not built yet, are listed in signoff/pending. The SFDR record at tt of that run gives this spectrum (doc/sfdr_tt.png, drawn by meas/spectrum_plot.tcl from its held samples, as `make sfdr CORNER=tt` does):
 

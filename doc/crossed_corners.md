@@ -1,50 +1,50 @@
 # Crossed corners
 
-This table was written by meas/crossed_table.tcl from the 39 runs of signoff sim listed under Commands, and every figure in it is from the schematic. Each figure is the worst of its run, followed by its limit, and a row whose name ends in a process (such as gate_level_ss) is judged only at the corners of that process.
+This table was written by meas/crossed_table.tcl from the 39 runs of signoff sim listed under Commands, and every figure in it comes from the extracted layout of tatsu_core, with the other cells simulated from their schematics. Each figure is the worst of its run, followed by its limit, and a row whose name ends in a process (such as gate_level_ss) is judged only at the corners of that process.
 
 ## Results
 
 | Run | Block | Bench | Corner | Supply | Figures | Status |
 |---|---|---|---|---|---|---|
-| bootdrv-ss-1.4 | clock generator and drivers | bootdrv | ss | 1.40 V | gate_level_ss 1.7814 V (at least 1.66), gate_ceiling 1.8274 V (at most 1.9), gate_droop 5.089 mV (at most 10), early 5.167 ns (at least 2), nonoverlap 6.311 ns (at least 2), nonoverlap_ss 6.311 ns (at most 15), hold_window 488.46 ns (at least 460), edge 2.166 ns (at most 5) | met |
-| bootdrv-ff-1.1 | clock generator and drivers | bootdrv | ff | 1.10 V | gate_level_ff 1.7023 V (at least 1.56), gate_ceiling 1.7536 V (at most 1.9), gate_droop 2.919 mV (at most 10), early 3.508 ns (at least 2), nonoverlap 4.016 ns (at least 2), hold_window 492.53 ns (at least 460), edge 1.305 ns (at most 5) | met |
-| bootdrv-ss_rclow-1.1 | clock generator and drivers | bootdrv | ss_rclow | 1.10 V | gate_level_ss 1.6923 V (at least 1.66), gate_ceiling 1.7321 V (at most 1.9), gate_droop 3.067 mV (at most 10), early 5.623 ns (at least 2), nonoverlap 8.234 ns (at least 2), nonoverlap_ss 8.234 ns (at most 15), hold_window 486.08 ns (at least 460), edge 2.4 ns (at most 5) | met |
-| bootdrv-ff_rchigh-1.4 | clock generator and drivers | bootdrv | ff_rchigh | 1.40 V | gate_level_ff 1.8144 V (at least 1.56), gate_ceiling 1.8655 V (at most 1.9), gate_droop 6.733 mV (at most 10), early 4.267 ns (at least 2), nonoverlap 4.698 ns (at least 2), hold_window 491.07 ns (at least 460), edge 1.219 ns (at most 5) | met |
-| bootdrv-ff_rchigh-1.1 | clock generator and drivers | bootdrv | ff_rchigh | 1.10 V | gate_level_ff 1.7348 V (at least 1.56), gate_ceiling 1.7807 V (at most 1.9), gate_droop 4.204 mV (at most 10), early 5.538 ns (at least 2), nonoverlap 5.959 ns (at least 2), hold_window 488.56 ns (at least 460), edge 1.305 ns (at most 5) | met |
-| bootdrv-ss_rclow-1.4 | clock generator and drivers | bootdrv | ss_rclow | 1.40 V | gate_level_ss 1.7513 V (at least 1.66), gate_ceiling 1.7997 V (at most 1.9), gate_droop 3.777 mV (at most 10), early 3.266 ns (at least 2), nonoverlap 4.488 ns (at least 2), nonoverlap_ss 4.488 ns (at most 15), hold_window 492.18 ns (at least 460), edge 2.176 ns (at most 5) | met |
+| bootdrv-ss-1.4 | clock generator and drivers | bootdrv | ss | 1.40 V | gate_level_ss 1.7399 V (at least 1.66), gate_ceiling 1.8363 V (at most 1.9), gate_droop 3.111 mV (at most 10), early 5.59 ns (at least 2), nonoverlap 7.972 ns (at least 2), nonoverlap_ss 7.972 ns (at most 15), hold_window 486.39 ns (at least 460), edge 3.208 ns (at most 5) | met |
+| bootdrv-ff-1.1 | clock generator and drivers | bootdrv | ff | 1.10 V | gate_level_ff 1.679 V (at least 1.56), gate_ceiling 1.7776 V (at most 1.9), gate_droop 1.369 mV (at most 10), early 4.008 ns (at least 2), nonoverlap 6.083 ns (at least 2), hold_window 490 ns (at least 460), edge 1.914 ns (at most 5) | met |
+| bootdrv-ss_rclow-1.1 | clock generator and drivers | bootdrv | ss_rclow | 1.10 V | gate_level_ss 1.6492 V (at least 1.66), gate_ceiling 1.7255 V (at most 1.9), gate_droop 1.726 mV (at most 10), early 6.894 ns (at least 2), nonoverlap 15.917 ns (at least 2), nonoverlap_ss 15.917 ns (at most 15), hold_window 477.18 ns (at least 460), edge 3.648 ns (at most 5) | missed: gate_level_ss, nonoverlap_ss |
+| bootdrv-ff_rchigh-1.4 | clock generator and drivers | bootdrv | ff_rchigh | 1.40 V | gate_level_ff 1.7897 V (at least 1.56), gate_ceiling 1.8933 V (at most 1.9), gate_droop 4.521 mV (at most 10), early 4.59 ns (at least 2), nonoverlap 5.511 ns (at least 2), hold_window 489.95 ns (at least 460), edge 1.746 ns (at most 5) | met |
+| bootdrv-ff_rchigh-1.1 | clock generator and drivers | bootdrv | ff_rchigh | 1.10 V | gate_level_ff 1.7135 V (at least 1.56), gate_ceiling 1.8055 V (at most 1.9), gate_droop 2.474 mV (at most 10), early 6.074 ns (at least 2), nonoverlap 8.011 ns (at least 2), hold_window 486.01 ns (at least 460), edge 1.888 ns (at most 5) | met |
+| bootdrv-ss_rclow-1.4 | clock generator and drivers | bootdrv | ss_rclow | 1.40 V | gate_level_ss 1.7068 V (at least 1.66), gate_ceiling 1.8029 V (at most 1.9), gate_droop 1.925 mV (at most 10), early 3.68 ns (at least 2), nonoverlap 6.193 ns (at least 2), nonoverlap_ss 6.193 ns (at most 15), hold_window 490.08 ns (at least 460), edge 3.271 ns (at most 5) | met |
 | startup-ss-1.4 | start-up | startup | ss | 1.40 V | startup 1 cycles (at most 10) | met |
 | startup-ff-1.1 | start-up | startup | ff | 1.10 V | startup 1 cycles (at most 10) | met |
 | startup-ss_rclow-1.1 | start-up | startup | ss_rclow | 1.10 V | startup 1 cycles (at most 10) | met |
 | startup-ff_rchigh-1.4 | start-up | startup | ff_rchigh | 1.40 V | startup 1 cycles (at most 10) | met |
 | startup-ff_rchigh-1.1 | start-up | startup | ff_rchigh | 1.10 V | startup 1 cycles (at most 10) | met |
 | startup-ss_rclow-1.4 | start-up | startup | ss_rclow | 1.40 V | startup 1 cycles (at most 10) | met |
-| function-ss-1.4 | whole function | function | ss | 1.40 V | function 0.3964 mV (at most 4) | met |
-| function-ff-1.1 | whole function | function | ff | 1.10 V | function 2.4781 mV (at most 4) | met |
-| function-ss_rclow-1.1 | whole function | function | ss_rclow | 1.10 V | function 2.0978 mV (at most 4) | met |
-| function-ff_rchigh-1.4 | whole function | function | ff_rchigh | 1.40 V | function 1.1791 mV (at most 4) | met |
-| function-ff_rchigh-1.1 | whole function | function | ff_rchigh | 1.10 V | function 1.1909 mV (at most 4) | met |
-| function-ss_rclow-1.4 | whole function | function | ss_rclow | 1.40 V | function 1.9323 mV (at most 4) | met |
-| stability-ss-1.4 | loops | stability | ss | 1.40 V | pm_ota 68.318 deg (at least 55), pm_cmfb 64.521 deg (at least 55) | met |
-| stability-ff-1.1 | loops | stability | ff | 1.10 V | pm_ota 66.192 deg (at least 55), pm_cmfb 56.858 deg (at least 55) | met |
-| stability-ss_rclow-1.1 | loops | stability | ss_rclow | 1.10 V | pm_ota 66.815 deg (at least 55), pm_cmfb 55.673 deg (at least 55) | met |
-| stability-ff_rchigh-1.4 | loops | stability | ff_rchigh | 1.40 V | pm_ota 67.791 deg (at least 55), pm_cmfb 65.118 deg (at least 55) | met |
-| stability-ff_rchigh-1.1 | loops | stability | ff_rchigh | 1.10 V | pm_ota 67.854 deg (at least 55), pm_cmfb 63.258 deg (at least 55) | met |
-| stability-ss_rclow-1.4 | loops | stability | ss_rclow | 1.40 V | pm_ota 66.537 deg (at least 55), pm_cmfb 59.473 deg (at least 55) | met |
-| held-ss-1.4 | core and OTA in hold | held | ss | 1.40 V | held_error 0.1778 mV (at most 4), output_cm 0.56099 V (at least 0.5, at most 0.6), cm_error 0.3067 mV (at most 20) | met |
-| held-ff-1.1 | core and OTA in hold | held | ff | 1.10 V | held_error 2.1369 mV (at most 4), output_cm 0.52564 V (at least 0.5, at most 0.6), cm_error 3.6196 mV (at most 20) | met |
-| held-ss_rclow-1.1 | core and OTA in hold | held | ss_rclow | 1.10 V | held_error 1.776 mV (at most 4), output_cm 0.53865 V (at least 0.5, at most 0.6), cm_error 2.6963 mV (at most 20) | met |
-| held-ff_rchigh-1.4 | core and OTA in hold | held | ff_rchigh | 1.40 V | held_error 0.7693 mV (at most 4), output_cm 0.54719 V (at least 0.5, at most 0.6), cm_error 6.5703 mV (at most 20) | met |
-| held-ff_rchigh-1.1 | core and OTA in hold | held | ff_rchigh | 1.10 V | held_error 0.7237 mV (at most 4), output_cm 0.54172 V (at least 0.5, at most 0.6), cm_error 2.8603 mV (at most 20) | met |
-| held-ss_rclow-1.4 | core and OTA in hold | held | ss_rclow | 1.40 V | held_error 1.6578 mV (at most 4), output_cm 0.5445 V (at least 0.5, at most 0.6), cm_error 0.0024 mV (at most 20) | met |
-| noise-ss-1.4 | noise estimate at 70 C | noise | ss | 1.40 V | noise 143.48 uVrms (at most 150) | met |
-| noise-ff-1.1 | noise estimate at 70 C | noise | ff | 1.10 V | noise 169.01 uVrms (at most 150) | missed: noise |
-| noise-ss_rclow-1.1 | noise estimate at 70 C | noise | ss_rclow | 1.10 V | noise 169.52 uVrms (at most 150) | missed: noise |
-| noise-ff_rchigh-1.4 | noise estimate at 70 C | noise | ff_rchigh | 1.40 V | noise 143.08 uVrms (at most 150) | met |
-| noise-ff_rchigh-1.1 | noise estimate at 70 C | noise | ff_rchigh | 1.10 V | noise 143.21 uVrms (at most 150) | met |
-| noise-ss_rclow-1.4 | noise estimate at 70 C | noise | ss_rclow | 1.40 V | noise 169.31 uVrms (at most 150) | missed: noise |
-| overstress-ss-1.4 | overstress at 1.4 V | overstress | ss | 1.40 V | overstress 1.8533 V (at most 1.95) | met |
-| overstress-ss_rclow-1.4 | overstress at 1.4 V | overstress | ss_rclow | 1.40 V | overstress 1.8309 V (at most 1.95) | met |
-| overstress-ff_rchigh-1.4 | overstress at 1.4 V | overstress | ff_rchigh | 1.40 V | overstress 1.8623 V (at most 1.95) | met |
+| function-ss-1.4 | whole function | function | ss | 1.40 V | function 0.4516 mV (at most 4) | met |
+| function-ff-1.1 | whole function | function | ff | 1.10 V | function 2.3809 mV (at most 4) | met |
+| function-ss_rclow-1.1 | whole function | function | ss_rclow | 1.10 V | function 2.1817 mV (at most 4) | met |
+| function-ff_rchigh-1.4 | whole function | function | ff_rchigh | 1.40 V | function 1.1245 mV (at most 4) | met |
+| function-ff_rchigh-1.1 | whole function | function | ff_rchigh | 1.10 V | function 1.1674 mV (at most 4) | met |
+| function-ss_rclow-1.4 | whole function | function | ss_rclow | 1.40 V | function 1.9282 mV (at most 4) | met |
+| stability-ss-1.4 | loops | stability | ss | 1.40 V | pm_ota 68.259 deg (at least 55), pm_cmfb 64.517 deg (at least 55) | met |
+| stability-ff-1.1 | loops | stability | ff | 1.10 V | pm_ota 66.028 deg (at least 55), pm_cmfb 56.811 deg (at least 55) | met |
+| stability-ss_rclow-1.1 | loops | stability | ss_rclow | 1.10 V | pm_ota 66.631 deg (at least 55), pm_cmfb 55.641 deg (at least 55) | met |
+| stability-ff_rchigh-1.4 | loops | stability | ff_rchigh | 1.40 V | pm_ota 67.743 deg (at least 55), pm_cmfb 65.119 deg (at least 55) | met |
+| stability-ff_rchigh-1.1 | loops | stability | ff_rchigh | 1.10 V | pm_ota 67.807 deg (at least 55), pm_cmfb 63.25 deg (at least 55) | met |
+| stability-ss_rclow-1.4 | loops | stability | ss_rclow | 1.40 V | pm_ota 66.361 deg (at least 55), pm_cmfb 59.455 deg (at least 55) | met |
+| held-ss-1.4 | core and OTA in hold | held | ss | 1.40 V | held_error 0.1484 mV (at most 4), output_cm 0.56096 V (at least 0.5, at most 0.6), cm_error 0.2716 mV (at most 20) | met |
+| held-ff-1.1 | core and OTA in hold | held | ff | 1.10 V | held_error 1.9308 mV (at most 4), output_cm 0.5256 V (at least 0.5, at most 0.6), cm_error 3.6552 mV (at most 20) | met |
+| held-ss_rclow-1.1 | core and OTA in hold | held | ss_rclow | 1.10 V | held_error 1.7589 mV (at most 4), output_cm 0.53862 V (at least 0.5, at most 0.6), cm_error 2.6707 mV (at most 20) | met |
+| held-ff_rchigh-1.4 | core and OTA in hold | held | ff_rchigh | 1.40 V | held_error 0.6834 mV (at most 4), output_cm 0.54754 V (at least 0.5, at most 0.6), cm_error 6.2208 mV (at most 20) | met |
+| held-ff_rchigh-1.1 | core and OTA in hold | held | ff_rchigh | 1.10 V | held_error 0.6656 mV (at most 4), output_cm 0.54167 V (at least 0.5, at most 0.6), cm_error 2.909 mV (at most 20) | met |
+| held-ss_rclow-1.4 | core and OTA in hold | held | ss_rclow | 1.40 V | held_error 1.6388 mV (at most 4), output_cm 0.54442 V (at least 0.5, at most 0.6), cm_error 0.0864 mV (at most 20) | met |
+| noise-ss-1.4 | noise estimate at 70 C | noise | ss | 1.40 V | noise 143.99 uVrms (at most 150) | met |
+| noise-ff-1.1 | noise estimate at 70 C | noise | ff | 1.10 V | noise 169.74 uVrms (at most 150) | missed: noise |
+| noise-ss_rclow-1.1 | noise estimate at 70 C | noise | ss_rclow | 1.10 V | noise 170.24 uVrms (at most 150) | missed: noise |
+| noise-ff_rchigh-1.4 | noise estimate at 70 C | noise | ff_rchigh | 1.40 V | noise 143.6 uVrms (at most 150) | met |
+| noise-ff_rchigh-1.1 | noise estimate at 70 C | noise | ff_rchigh | 1.10 V | noise 143.73 uVrms (at most 150) | met |
+| noise-ss_rclow-1.4 | noise estimate at 70 C | noise | ss_rclow | 1.40 V | noise 170.04 uVrms (at most 150) | missed: noise |
+| overstress-ss-1.4 | overstress at 1.4 V | overstress | ss | 1.40 V | overstress 1.836 V (at most 1.95) | met |
+| overstress-ss_rclow-1.4 | overstress at 1.4 V | overstress | ss_rclow | 1.40 V | overstress 1.8035 V (at most 1.95) | met |
+| overstress-ff_rchigh-1.4 | overstress at 1.4 V | overstress | ff_rchigh | 1.40 V | overstress 1.884 V (at most 1.95) | met |
 
 ## Commands
 

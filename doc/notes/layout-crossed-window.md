@@ -1,0 +1,13 @@
+# Layout: the gate-drive window at the crossed corners
+
+## What failed
+
+On the extracted core the crossed corners (`make crossed`) miss the floor of the gate-drive window at one point. At ss with low resistance and capacitance, 1.1 V, 0 C (run bootdrv-ss_rclow-1.1) the lowest boosted level is 1.649 V against the 1.66 V floor, and the highest level at ff with high resistance and capacitance, 1.4 V, 70 C (run bootdrv-ff_rchigh-1.4) is 1.893 V against the 1.90 V ceiling. On the schematic the same points gave 1.692 V and 1.866 V, and the non-overlap at the first was 8.2 ns.
+
+The level is k (Vpre + Vkick) with k = Cb/(Cb + Cgate + Cpar). The drawn gate lines and the plates' wiring add about 16 fF to the load of each 0.72 pF boost capacitor, so k falls and the capacitor corner, which moves Cb by about 11 % and not the wiring, moves the level further than before. The spread from the lowest to the highest point is now 244 mV, wider than the 240 mV of the window, so no setting of the rail fits both points. The same run misses the plan's 15 ns budget for the non-overlap at that corner (15.9 ns), and the bootdrv bench at the locked ss corner, 1.1 V gives 18.6 ns (doc/notes/layout-driver-delay-wiring.md).
+
+## Consequence and what is left
+
+Every locked row and every row of the project holds at the locked corners, where the floor has 22 mV to spare at ss and the ceiling 38 mV at ff. At the failing crossing the function bench reads 2.18 mV against 4 mV (run function-ss_rclow-1.1), and the sfdr bench 70.8 dB against 58 dB (`signoff sim signoff/crossed/tatsu_crossed.toml sfdr --corner ss_rclow --at vdd=1.1`, extracted core). A floor 11 mV lower leaves S1 with a few percent more on-resistance at the top of the input range, by the on-resistance table in doc/notes/crossed-corners-first-cut.md.
+
+The fix is a larger k: boost capacitors about 10 % larger, with the rail lowered to keep the ceiling, which narrows the spread by about as much as the wiring widened it. That needs the driver cell redrawn around larger capacitors and is not done. Both rows of the crossed configuration stay in signoff/pending.
