@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began by reading and calculation, without simulation. Each finding below states the case that fails, its severity, the change made to the plan and the bench or run that covers it. Findings R10 and R11 came from a second reading of the plan, R12 to R22 from a review of the first cut, and R23 to R25 from simulations of the extracted core. R10 was reproduced in a block simulation (6.9 mV at tt) before its fix. R11 was designed out from the start, so the failing gate clamp was not simulated, and the bootdrv bench measures the droop of the driver that was built.
+The plan was reviewed before design work began by reading and calculation, without simulation. Each finding below states the case that fails, its severity, the change made to the plan and the bench or run that covers it. Findings R10 and R11 came from a second reading of the plan, R12 to R22 from a review of the first cut, and R23 to R27 from simulations of the extracted core. R10 was reproduced in a block simulation (6.9 mV at tt) before its fix. R11 was designed out from the start, so the failing gate clamp was not simulated, and the bootdrv bench measures the droop of the driver that was built.
 
 .. list-table::
    :header-rows: 1
@@ -137,6 +137,16 @@ The plan was reviewed before design work began by reading and calculation, witho
      - minor
      - Plain capacitors are wiring and are skipped; kit capacitors are still scanned (doc/notes/overstress-wiring-capacitance.md).
      - overstress row, overstress-wiring test
+   * - R26
+     - The drawn wiring of the drivers' delay nodes stretches the kick delay at ss, 1.1 V, 0 C from about 4 to 18 ns, the non-overlap of G1 and G2 to 23.8 ns and the hold window down to 466 ns.
+     - moderate
+     - Delay pfet and kick-gate pull-down 0.84 um wide. The non-overlap is 18.6 ns, still over the plan's 15 ns, and the hold window 472 ns (doc/notes/layout-driver-delay-wiring.md).
+     - bootdrv bench (hold_ns, nonoverlap_min_ns), nonoverlap_ss and hold_window rows of the crossed configuration, open in signoff/pending
+   * - R27
+     - The drawn wiring lowers k, so the capacitor corner spreads the boosted level over 244 mV, wider than the 240 mV window: 1.649 V at ss with low capacitance, 1.1 V, and 1.893 V at ff with high capacitance, 1.4 V.
+     - moderate
+     - Not fixed. Boost capacitors about 10 % larger with a lower rail would fit the window and need the driver cell redrawn (doc/notes/layout-crossed-window.md).
+     - gate_level_ss row of the crossed configuration, open in signoff/pending
 
 Driver comparison
 -----------------

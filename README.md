@@ -74,26 +74,26 @@ Each top plate of the array sees about 11 fF of routing beside its 17.7 fF to VS
 
 ## Results
 
-Every figure below comes from the whole circuit with the extracted core (tatsu_core from its drawn layout, capacitance only) and every other cell from its schematic (junction areas and estimated wire loads), from the whole `signoff run signoff/tatsu.toml` of a clean-clone `bash .ci/run` on the design as of commit @COMMIT@. The corners are tt (1.2 V, 27 C), ss (1.1 V, 0 C, high resistance and capacitance) and ff (1.4 V, 70 C, low resistance and capacitance). The worst value sets the result.
+Every figure below comes from the whole circuit with the extracted core (tatsu_core from its drawn layout, capacitance only) and every other cell from its schematic (junction areas and estimated wire loads), from the whole `signoff run signoff/tatsu.toml` of a clean-clone `bash .ci/run` on the design as of commit 07c01df. The corners are tt (1.2 V, 27 C), ss (1.1 V, 0 C, high resistance and capacitance) and ff (1.4 V, 70 C, low resistance and capacitance). The worst value sets the result.
 
 | Row | Limit | Worst | Where | Other corners | Status |
 |---|---|---|---|---|---|
 | function_tt, held error, 16 samples of a sine at fclk/16 | at most 4 mV | 1.37 mV | tt | | met |
-| function | at most 4 mV | 2.29 mV | ff | 1.37 (tt), 0.70 (ss) | met |
-| sfdr, 0.8 Vppd at 31/64 fclk, 64 held samples | at least 58 dB | 68.5 dB | ss | 75.7 (tt), 71.0 (ff) | met on the extracted core |
-| sfdr_stretch | at least 66 dB at tt | 75.7 dB | tt | | met (stretch) |
+| function | at most 4 mV | 2.29 mV | ff | 1.37 (tt), 0.71 (ss) | met |
+| sfdr, 0.8 Vppd at 31/64 fclk, 64 held samples | at least 58 dB | 69.1 dB | ss | 75.4 (tt), 70.8 (ff) | met on the extracted core |
+| sfdr_stretch | at least 66 dB at tt | 75.4 dB | tt | | met (stretch) |
 | supply_current | at most 400 uA at tt | 373 uA | tt | | met |
-| held_error, vid of -0.4, 0 and 0.4 V | at most 4 mV | 1.88 mV | ff, 0.4 V | 0.96 (tt), 0.10 (ss) | met |
-| held_error_mismatch, 30 seeds | at most 4 mV | 3.55 mV | ss, 0.4 V, seed 12 | 3.55 at -0.4 V and 3.26 at 0 V, same seed | met |
-| pm_ota, differential loop in hold | at least 55 deg | 65.9 deg | ff | 67.2 (tt), 68.4 (ss) | met |
+| held_error, vid of -0.4, 0 and 0.4 V | at most 4 mV | 1.87 mV | ff, 0.4 V | 0.95 (tt), 0.11 (ss) | met |
+| held_error_mismatch, 30 seeds | at most 4 mV | 3.56 mV | ss, -0.4 V, seed 12 | 3.52 at 0.4 V and 3.27 at 0 V, same seed | met |
+| pm_ota, differential loop in hold | at least 55 deg | 65.9 deg | ff | 67.2 (tt), 68.3 (ss) | met |
 | pm_cmfb, common-mode loop in hold | at least 55 deg | 58.9 deg | tt | 62.2 (ss), 59.4 (ff) | met |
 | noise at 70 C, an estimate from .noise and kT/C analysis | at most 150 uVrms | 169.7 uVrms | ff | 155.9 (tt), 144.2 (ss) | not met |
-| overstress, any terminal pair of a device at 1.4 V | at most 1.95 V | 1.866 V | ff | 1.840 (tt), 1.841 (ss) | met |
+| overstress, any terminal pair of a device at 1.4 V | at most 1.95 V | 1.853 V | ff | 1.836 (tt), 1.836 (ss) | met |
 | startup after a 1 us ramp | at most 10 cycles | 1 cycle | every corner | | met |
 | model_agreement | at most 3 dB | | | | no model yet |
 | logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | as locked | | | | no self-test logic yet |
 
-On the schematic (commit 56bd096, before the core was drawn) the worst figures were 70.0 dB of SFDR at ff, 363 uA, 3.37 mV of mismatch error and 1.853 V of overstress. The extracted core costs 1.5 dB of SFDR at the worst corner, now ss, and the rail's larger feed (R24) costs 10 uA.
+On the schematic of commit 56bd096, before the core was drawn, SFDR was 73.9, 73.3 and 70.0 dB at tt, ss and ff, the supply current 363 uA and the worst mismatch error 3.37 mV. The extracted core came with three changes to the drivers and the rail (R23, R24 and doc/notes/layout-driver-delay-wiring.md), so these runs do not separate the wiring from the changes. SFDR fell by 4.2 dB at ss and rose at tt and ff, and the rail's larger feed costs 10 uA.
 
 The mismatch row holds with about 0.44 mV to spare. Over 100 seeds at ss, 1.1 V, 0 C (`signoff sim signoff/tatsu.toml held --corner ss --samples 100 --at vid=-0.4,0,0.4`, extracted core, the same design as that CI run), the signed held error has these statistics. The first 30 seeds are the row's.
 
@@ -109,18 +109,18 @@ The project adds rows of its own for the cases of doc/design_review.rst, from th
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| review_gate_level_ss, lowest gate level after the edge of its phase | at least 1.66 V | 1.687 V | ss, 1.1 V | met |
-| review_gate_level_ff | at least 1.56 V | 1.684 V | ff, 1.1 V | met |
-| review_gate_ceiling, overshoot included | at most 1.90 V | 1.867 V | ff, 1.4 V | met |
-| review_gate_droop, G2 from 150 to 450 ns of hold | at most 10 mV | 2.86 mV | ff | met |
-| review_idle_level_ss, first track after 1024 idle cycles | at least 1.66 V | 1.693 V | ss, 1.1 V | met |
-| review_idle_level_ff | at least 1.56 V | 1.699 V | ff, 1.1 V | met |
-| review_idle_ceiling | at most 1.90 V | 1.862 V | ff, 1.4 V | met |
+| review_gate_level_ss, lowest gate level after the edge of its phase | at least 1.66 V | 1.682 V | ss, 1.1 V | met |
+| review_gate_level_ff | at least 1.56 V | 1.679 V | ff, 1.1 V | met |
+| review_gate_ceiling, overshoot included | at most 1.90 V | 1.862 V | ff, 1.4 V | met |
+| review_gate_droop, G2 from 150 to 450 ns of hold | at most 10 mV | 2.88 mV | ff | met |
+| review_idle_level_ss, first track after 1024 idle cycles | at least 1.66 V | 1.694 V | ss, 1.1 V | met |
+| review_idle_level_ff | at least 1.56 V | 1.690 V | ff, 1.1 V | met |
+| review_idle_ceiling | at most 1.90 V | 1.859 V | ff, 1.4 V | met |
 | review_kick, +0.4 V after four holds at -0.4 V | at most 4 mV | 3.55 mV | ff | met, with little margin |
 | review_output_cm, held output common mode | 0.50 to 0.60 V | 0.531 V | ff | met |
-| review_cm_error, held output common mode against VOCM | at most 20 mV | 7.0 mV | ff | met |
+| review_cm_error, held output common mode against VOCM | at most 20 mV | 6.8 mV | ff | met |
 
-signoff/tatsu_core.toml adds one row on the core alone, from the core bench (the clock generator and the rail as schematics driving the extracted core, third cycle): core_gate_level, the lowest level of G1, G1E and G2 after their edges, at least 1.66 V at every corner. Its `signoff run` in the same CI run gives 1.681 V at ss, 1.701 V at tt and 1.755 V at ff, with a highest level of 1.867 V at ff (core_gate_ceiling, at most 1.90 V), and ends in SIGNOFF PASS with DRC, LVS and the planted layout fault.
+signoff/tatsu_core.toml adds one row on the core alone, from the core bench (the clock generator and the rail as schematics driving the extracted core, third cycle): core_gate_level, the lowest level of G1, G1E and G2 after their edges, at least 1.66 V at every corner. Its `signoff run` in the same CI run gives 1.680 V at ss, 1.696 V at tt and 1.750 V at ff, with a highest level of 1.862 V at ff (core_gate_ceiling, at most 1.90 V), and ends in SIGNOFF PASS with DRC, LVS and the planted layout fault.
 
 The gate-drive window of the drivers is run at its five points by `make driver-window`. The crossed corners (`make crossed`, 39 runs on the extracted core, listed with their commands in doc/crossed_corners.md) meet every limit but three. Noise is 169.7 to 170.2 uVrms at ff, 1.1 V and at both low-capacitance crossings. At ss with low resistance and capacitance, 1.1 V the lowest boosted level is 1.649 V against the 1.66 V floor, while the highest, at ff with high resistance and capacitance, 1.4 V, is 1.893 V against 1.90 V, so the drawn wiring has widened the level's spread over the capacitor corners beyond the window (doc/notes/layout-crossed-window.md). The same crossing gives 15.9 ns of non-overlap against the plan's 15 ns budget. Both stay in signoff/pending. The thinnest margin among the rows met there is pm_cmfb at 55.6 deg at the same crossing. The driver's figures against the first driver's are compared in doc/design_review.rst, on the schematic.
 
@@ -161,4 +161,4 @@ which uses signoff/crossed/tatsu_crossed.toml and writes doc/crossed_corners.md 
 
 ## Simulation cost
 
-The first full transient of the whole circuit (the sfdr bench at tt on the schematic, 77 clock cycles, one thread) took 191 s with the machine lightly loaded and 222 s with every core busy, so a simulated clock cycle costs 2.5 to 2.9 s. The bootdrv bench (4 us at a 50 ps step) takes about 2.5 minutes a run, and the bootdrv_long bench 6 to 13 s, because its step is bounded at 0.5 us through the idle cycles. The mismatch row's 90 runs of the held bench (5 cycles each) are the largest item. The clean-clone `bash .ci/run` of commit 56bd096 took 10 minutes 20 s on 8 cores. signoff reports 563 s for the spec check and 45 s for the planted fault, and `time` gave 72 minutes of user CPU time for the whole run, so 2 cores would need about 40 minutes, against the 30 minutes on 8 cores and 100 minutes on 2 cores allowed.
+The first full transient of the whole circuit (the sfdr bench at tt on the schematic, 77 clock cycles, one thread) took 191 s with the machine lightly loaded and 222 s with every core busy, so a simulated clock cycle costs 2.5 to 2.9 s. The same deck with the extracted core, as a full `signoff run` on commit f1e7215 wrote it (its core differs from the present one only in two delay devices of each driver), took 253 s with every core busy and 219 s of CPU time in ngspice (one thread), so a simulated cycle costs 2.8 to 3.3 s on the extracted netlist. The bootdrv bench (4 us at a 50 ps step) takes about 2.5 minutes a run, and the bootdrv_long bench 6 to 13 s, because its step is bounded at 0.5 us through the idle cycles. The mismatch row's 90 runs of the held bench (5 cycles each) are the largest item. The clean-clone `bash .ci/run` of commit 07c01df, with an empty HOME, took 16 minutes 26 s on 8 cores and 101 minutes of user CPU time. signoff reports 763 s for the spec check of tatsu.toml and 82 s for its planted fault, and 119 s for the core bench of tatsu_core.toml, 15 s for its DRC and 8 s for its layout fault. At 101 minutes of CPU time, 2 cores would need about 51 minutes, against the 30 minutes on 8 cores and 100 minutes on 2 cores allowed.

@@ -1,6 +1,6 @@
 # Tatsu datasheet
 
-Tatsu is a fully differential bottom-plate track-and-hold with flip-around hold for a 10-bit column ADC, on SKY130. Its sampling switches are low-threshold NMOS devices whose gates are lifted above VDD by differential bootstrapped inverters fed from an internal clamped rail, so it samples a 0.8 Vppd input around 0.55 V from a supply as low as 1.1 V. The measured figures of every row of the specification are in the README, and this sheet gives the operating conditions and the interface that those figures assume.
+Tatsu is a fully differential bottom-plate track-and-hold with flip-around hold for a 10-bit column ADC, on SKY130. Its sampling switches are low-threshold NMOS devices whose gates are lifted above VDD by differential bootstrapped inverters fed from an internal clamped rail, so it samples a 0.8 Vppd input around 0.55 V from a supply as low as 1.1 V. The switches, drivers and hold capacitors form a drawn core of 165.5 by 62.0 um, and every figure here comes from its extracted layout with the other cells as schematics. The measured figures of every row of the specification are in the README, and this sheet gives the operating conditions and the interface that those figures assume.
 
 ## Operating conditions
 
@@ -16,24 +16,32 @@ Tatsu is a fully differential bottom-plate track-and-hold with flip-around hold 
 
 ## Timing
 
-The clock generator derives the phases from CLK. All times are at the switch gates, after the drivers, from the bootdrv bench of the clean-clone CI run of commit 56bd096 (`signoff run signoff/tatsu.toml`, schematic).
+The clock generator derives the phases from CLK. All times are at the switch gates, after the drivers, from the bootdrv bench of the clean-clone CI run of commit 07c01df (`signoff run signoff/tatsu.toml`, extracted core).
 
 | Quantity | Budget | tt, 1.2 V, 27 C | ss, 1.1 V, 0 C | ff, 1.4 V, 70 C |
 |---|---|---|---|---|
-| G1E falls before G1 | at least 2 ns | 4.6 ns | 8.5 ns | 2.6 ns |
-| shortest non-overlap of G1 and G2 | 2 to 15 ns | 5.4 ns | 11.0 ns | 3.1 ns |
-| hold window (G2 high) | at least 460 ns | 490 ns | 480 ns | 494 ns |
-| slowest boosted edge, 10 to 90 % | at most 5 ns | 1.6 ns | 2.4 ns | 1.2 ns |
-| boosted gate level at the end of its phase | 1.66 V (ss) or 1.56 V (ff) to 1.90 V | 1.733 V | 1.720 V | 1.779 V |
-| highest boosted level, overshoot included | at most 1.90 V | 1.780 V | 1.760 V | 1.837 V |
-| driver rail | | 0.955 V | 0.934 V | 0.997 V |
+| G1E falls before G1 | at least 2 ns | 5.1 ns | 9.8 ns | 2.9 ns |
+| shortest non-overlap of G1 and G2 | 2 to 15 ns | 7.6 ns | 18.6 ns (over) | 3.9 ns |
+| hold window (G2 high) | at least 460 ns | 487 ns | 472 ns | 493 ns |
+| slowest boosted edge, 10 to 90 % | at most 5 ns | 2.4 ns | 3.6 ns | 1.8 ns |
+| lowest boosted gate level after the edge of its phase | 1.66 V (ss) or 1.56 V (ff) to 1.90 V | 1.696 V | 1.682 V | 1.750 V |
+| highest boosted level, overshoot included | at most 1.90 V | 1.792 V | 1.757 V | 1.862 V |
+| driver rail | | 0.961 V | 0.935 V | 1.012 V |
 
-The boosted level does not follow the supply. At the other supply end the same bench gives 1.781 V at ss, 1.4 V and 1.702 V at ff, 1.1 V, and after 1024 idle clock cycles the first track phase reaches within 5 mV of a normal one (bootdrv_long bench). The input is sampled when G1E falls, about 3 ns after CLK falls at tt. Every bench reads the held output 10 ns before CLK rises, and the settling within the hold window has not been characterised apart from that.
+The boosted level does not follow the supply. At the other supply end the same bench gives 1.740 V at ss, 1.4 V and 1.679 V at ff, 1.1 V, and after 1024 idle clock cycles the first track phase reaches 1.694 V at ss, 1.1 V (bootdrv_long bench). The input is sampled when G1E falls, about 3 ns after CLK falls at tt. Every bench reads the held output 10 ns before CLK rises, and the settling within the hold window has not been characterised apart from that.
+
+The non-overlap at ss is 3.6 ns over the plan's budget, because the drawn wiring slows the drivers' delay path (doc/notes/layout-driver-delay-wiring.md). The hold window, which the budget protects, keeps 12 ns over its 460 ns.
 
 ## Supply current
 
-The whole circuit draws 363 uA at tt, 1.2 V, 27 C with a full-scale tone (supply bench of the same CI run, schematic). The clock generator, the three drivers and their rail take 68 uA of it in the bootdrv bench at tt, of which the rail's shunt clamp and its reference take 60 uA, so the OTA, the CMFB and the bias take about 295 uA.
+The whole circuit draws 373 uA at tt, 1.2 V, 27 C with a full-scale tone (supply bench of the same CI run). The clock generator, the three drivers and their rail take 78 uA of it in the bootdrv bench at tt, of which the rail's shunt clamp and its reference take 70 uA, so the OTA, the CMFB and the bias take about 295 uA.
+
+## Layout
+
+![Layout of the drawn core](core_layout.png)
+
+The core is drawn by layout/tatsu_core.tcl and checked by signoff/tatsu_core.toml (DRC, LVS and capacitance extraction). The drivers stand at the left edge, the switch column beside the hold-capacitor array, and the top plates leave the array through a shielded metal4 channel to TOPP and TOPN on its right edge. Its ports are labelled on metal inside the cell (INP and OUTP at the top of the switch column, INN and OUTN at its bottom, VX at its left side, the clock phases at the drivers' left edge, VDD and RAIL on metal3 straps at the left edge, VSS on the metal1 strap under the cell).
 
 ## Spectrum
 
-![Spectrum of 64 held samples of a 0.8 Vppd tone at 31/64 fclk, tt, schematic](sfdr_tt.png)
+![Spectrum of 64 held samples of a 0.8 Vppd tone at 31/64 fclk, tt, extracted core, CI run of commit 07c01df](sfdr_tt.png)

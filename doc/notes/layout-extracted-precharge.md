@@ -8,7 +8,7 @@ The extraction adds about 12 fF to each gate line beyond the 20 fF that the sche
 
 ## Fix
 
-Both precharge switches are now 4 um wide. In a run of the same deck with only that change, the top plate reached the rail within 1 mV, and G1 read 1.733 V at the end of the third track phase instead of 1.692 V. Larger boost capacitors (19.6 um square instead of 18.8) gave less (1.709 V) and were not taken. On the redrawn core the core bench reads 1.668 V at ss (third cycle), and the bootdrv bench reads 1.678 V at ss, 1.1 V (fourth cycle).
+Both precharge switches are now 4 um wide. In a run of the same deck with only that change, the top plate reached the rail within 1 mV, and G1 read 1.733 V at the end of the third track phase instead of 1.692 V. Larger boost capacitors (19.6 um square instead of 18.8) gave less (1.709 V) and were not taken. On the redrawn core, before the rail and delay changes that followed it (doc/notes/layout-rail-recovery.md), the core bench read 1.668 V at ss (third cycle), and the bootdrv bench 1.678 V at ss, 1.1 V (fourth cycle).
 
 The remaining dip is the rail's recovery after each kick. The rail falls by about 60 mV when G1 and G1E kick together and recovers over about 150 ns, because the clamp is a soft diode stack at 40 uA, so the lowest level of a phase comes about 30 ns after its edge.
 
