@@ -36,7 +36,7 @@ The plan was reviewed before design work began by reading and calculation, witho
      - The block diagram drew S3 from BOTP to OUTN. In hold this is positive feedback (a latch to a rail) or, with the inputs swapped, an output of -vid.
      - serious
      - Diagram redrawn, the OTA sign convention and the top-plate connections stated.
-     - function_tt row, and the planted fault that crosses S3
+     - function_tt row, and the planted fault that takes the top plates to the OTA inputs uncrossed (the slip of this sign convention at the top level, now that the core is drawn), and LVS of the drawn core for the S3 connections
    * - R6
      - The SFDR measurement counted bin 0, and its 4 warm-up cycles were fewer than the start-up allowance. 0.5 mV of DC error caps SFDR at 58 dB with no distortion, and 16 mV of start-up residue in the record does the same.
      - serious
