@@ -145,7 +145,7 @@ The plan was reviewed before design work began by reading and calculation, witho
    * - R27
      - The drawn wiring lowers k, so the capacitor corner spreads the boosted level over 244 mV, wider than the 240 mV window: 1.649 V at ss with low capacitance, 1.1 V, and 1.893 V at ff with high capacitance, 1.4 V.
      - moderate
-     - Not fixed. Boost capacitors about 10 % larger with a lower rail would fit the window and need the driver cell redrawn (doc/notes/layout-crossed-window.md).
+     - Not fixed. The rail rises by 40 to 52 mV from 1.1 to 1.4 V, most of the spread, so a rail that holds its level over the supply is the fix. Larger boost capacitors would take only about 9 mV off (doc/notes/layout-crossed-window.md).
      - gate_level_ss row of the crossed configuration, open in signoff/pending
 
 Driver comparison

@@ -10,4 +10,4 @@ The level is k (Vpre + Vkick) with k = Cb/(Cb + Cgate + Cpar). The drawn gate li
 
 Every locked row and every row of the project holds at the locked corners, where the floor has 22 mV to spare at ss and the ceiling 38 mV at ff. At the failing crossing the function bench reads 2.18 mV against 4 mV (run function-ss_rclow-1.1), and the sfdr bench 70.8 dB against 58 dB (`signoff sim signoff/crossed/tatsu_crossed.toml sfdr --corner ss_rclow --at vdd=1.1`, extracted core). A floor 11 mV lower leaves S1 with a few percent more on-resistance at the top of the input range, by the on-resistance table in doc/notes/crossed-corners-first-cut.md.
 
-The fix is a larger k: boost capacitors about 10 % larger, with the rail lowered to keep the ceiling, which narrows the spread by about as much as the wiring widened it. That needs the driver cell redrawn around larger capacitors and is not done. Both rows of the crossed configuration stay in signoff/pending.
+No change of the rail alone can fit both points, because it moves them together. A larger k narrows the spread only a little: by calculation, boost capacitors 25 % larger would take about 9 mV off it, at the cost of a redrawn driver cell. The largest part of the spread is the supply. The rail rises by 40 mV at ss and 52 mV at ff from 1.1 to 1.4 V (bootdrv bench of the CI run of commit 07c01df), which lifts the gate level by 58 and 71 mV, because the feed current and the shunt's strong-inversion slope both follow VDD. A rail that holds its level over the supply would close the window with margin and is the change to make. It is not done, and both rows of the crossed configuration stay in signoff/pending.
