@@ -122,7 +122,7 @@ The project adds rows of its own for the cases of doc/design_review.rst, from th
 
 signoff/tatsu_core.toml adds one row on the core alone, from the core bench (the clock generator and the rail as schematics driving the extracted core, third cycle): core_gate_level, the lowest level of G1, G1E and G2 after their edges, at least 1.66 V at every corner. Its `signoff run` in the same CI run gives 1.680 V at ss, 1.696 V at tt and 1.750 V at ff, with a highest level of 1.862 V at ff (core_gate_ceiling, at most 1.90 V), and ends in SIGNOFF PASS with DRC, LVS and the planted layout fault, which routes the bottom plates over the via stacks of S2 and must fail LVS. The circuit fault of tatsu.toml takes the top plates to the OTA inputs uncrossed and must fail function_tt. Both were caught in that run.
 
-The gate-drive window of the drivers is run at its five points by `make driver-window`. The crossed corners (`make crossed`, 39 runs on the extracted core, listed with their commands in doc/crossed_corners.md) meet every limit but three. Noise is 169.7 to 170.2 uVrms at ff, 1.1 V and at both low-capacitance crossings. At ss with low resistance and capacitance, 1.1 V the lowest boosted level is 1.649 V against the 1.66 V floor, while the highest, at ff with high resistance and capacitance, 1.4 V, is 1.893 V against 1.90 V, so the level spreads over 244 mV against a 240 mV window. Most of the spread is the rail rising with the supply, and the drawn wiring added about 7 mV to it (doc/notes/layout-crossed-window.md). The same crossing gives 15.9 ns of non-overlap against the plan's 15 ns budget. Both stay in signoff/pending. The thinnest margin among the rows met there is pm_cmfb at 55.6 deg at the same crossing. The driver's figures against the first driver's are compared in doc/design_review.rst, on the schematic.
+The gate-drive window of the drivers is run at its five points by `make driver-window`. The crossed corners (`make crossed`, 39 runs on the extracted core, listed with their commands in doc/crossed_corners.md) meet every limit but three. Noise is 169.7 to 170.2 uVrms at ff, 1.1 V and at both low-capacitance crossings. At ss with low resistance and capacitance, 1.1 V the lowest boosted level is 1.649 V against the 1.66 V floor, while the highest, at ff with high resistance and capacitance, 1.4 V, is 1.893 V against 1.90 V, so the level spreads over 244 mV against a 240 mV window. On the schematic it was 174 mV. The extracted wiring lowered the floor by 43 mV and the rail's larger feed raised the ceiling by 27 mV, and most of the spread is the rail rising with the supply (doc/notes/layout-crossed-window.md). The same crossing gives 15.9 ns of non-overlap against the plan's 15 ns budget. Both stay in signoff/pending. The thinnest margin among the rows met there is pm_cmfb at 55.6 deg at the same crossing. The driver's figures against the first driver's are compared in doc/design_review.rst, on the schematic.
 
 The noise estimate at ff splits into 138.4 uVrms of sampled noise, 2kT(Cs + Cp + Cin)/Cs^2 with Cs of 0.875 pF at low capacitance, 28.7 fF of extracted wiring on the top plate and Cin of 0.64 pF, and 98 uVrms from the OTA, shared about equally by the input pair, the second-stage devices, and the nulling resistors with the output current sources. Its open items, and every part of the specification not built yet, are listed in signoff/pending. The SFDR record at tt of that run gives this spectrum (doc/sfdr_tt.png, drawn by meas/spectrum_plot.tcl from its held samples, as `make sfdr CORNER=tt` does):
 

@@ -4,7 +4,7 @@
 
 On the extracted core the crossed corners (`make crossed`) miss the floor of the gate-drive window at one point. At ss with low resistance and capacitance, 1.1 V, 0 C (run bootdrv-ss_rclow-1.1) the lowest boosted level is 1.649 V against the 1.66 V floor, and the highest level at ff with high resistance and capacitance, 1.4 V, 70 C (run bootdrv-ff_rchigh-1.4) is 1.893 V against the 1.90 V ceiling. On the schematic the same points gave 1.692 V and 1.866 V, and the non-overlap at the first was 8.2 ns.
 
-The level is k (Vpre + Vkick) with k = Cb/(Cb + Cgate + Cpar). The drawn gate lines and the plates' wiring add about 16 fF to the load of each 0.72 pF boost capacitor, so k falls and the capacitor corner, which moves Cb by about 11 % and not the wiring, moves the level further than before. The spread from the lowest to the highest point is now 244 mV, wider than the 240 mV of the window, so no setting of the rail fits both points. The same run misses the plan's 15 ns budget for the non-overlap at that corner (15.9 ns), and the bootdrv bench at the locked ss corner, 1.1 V gives 18.6 ns (doc/notes/layout-driver-delay-wiring.md).
+On the schematic the spread between these two points was 174 mV, and it is now 244 mV, wider than the 240 mV of the window, so no setting of the rail fits both. The floor fell by 43 mV on the extracted core, whose wiring lowers k = Cb/(Cb + Cgate + Cpar) by adding about 16 fF to the load of each 0.72 pF boost capacitor and makes the rail's dip after each edge deeper (R23). The ceiling rose by 27 mV with the rail's larger feed (R24), which lifted the rail at ff, 1.4 V from 0.997 to 1.012 V while leaving it at 0.935 V at ss, 1.1 V. The same run misses the plan's 15 ns budget for the non-overlap at that corner (15.9 ns), and the bootdrv bench at the locked ss corner, 1.1 V gives 18.6 ns (doc/notes/layout-driver-delay-wiring.md).
 
 ## Consequence and what is left
 
