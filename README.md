@@ -58,7 +58,7 @@ The core is drawn by one Magic script, layout/tatsu_core.tcl, from the kit's dev
 
 The three drivers stand in a column at the left edge (G1 at the bottom, G1E flipped onto the shared VDD rail, G2 at the top), with their dummy loads and gate pads beside them. Next comes the switch column, with S1 and S3 of each side in mirrored pairs about the array's centre line, S2P and S2N at the centre line and S4 beside them, and the three gate trunks on metal3 along its left side. The hold capacitors are a 4 by 6 array of 11.03 um cap_mim_m3_1 units, the inner 2 by 4 of them common-centroid (A B B A over B A A B) and the outer 16 dummies on VSS. The top plates leave through a channel between the two active rows on metal4, over a metal3 shield on VSS, with metal5 bridges where a stub crosses the other side's line, and reach S2 on the left and the TOPP and TOPN ports on the right. No clock or gate line crosses the array. The core is 165.5 by 62.0 um (10,259 um2), and the picture above is drawn from the GDS by layout/plot_layout.py (`make layout-plot`).
 
-Extraction adds this wiring capacitance (build/signoff/tatsu_core/netlists/tatsu_core.spice from `signoff run signoff/tatsu_core.toml`, read by meas/wiring_caps.tcl). "In all" counts every coupling, and the couplings between the plates of one capacitor, which the extraction adds on top of the device model, are in it.
+Extraction adds this wiring capacitance (build/signoff/tatsu_core/netlists/tatsu_core.spice from `signoff run signoff/tatsu_core.toml` in the CI run of commit 07c01df, read by meas/wiring_caps.tcl). "In all" counts every coupling, and the couplings between the plates of one capacitor, which the extraction adds on top of the device model, are in it.
 
 | Net | Estimate in the schematic | To VSS | In all | Largest coupling |
 |---|---|---|---|---|
