@@ -7,7 +7,11 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout layout-plot test check signoff sim sfdr driver-window crossed crossed-runs clean
+BENCHES := function sfdr supply held overstress startup bootdrv bootdrv_long stability noise kick model model_sfdr
+MODEL_DIR := build/model
+
+.PHONY: all netlists layout layout-plot test check signoff sim sfdr driver-window crossed crossed-runs clean \
+	$(BENCHES:%=bench-%) model-spectrum model-sweep model-results
 
 all: netlists layout
 
@@ -40,6 +44,34 @@ signoff: netlists layout
 # one bench at one corner, for example: make sim BENCH=function CORNER=ss
 sim: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# each bench at one corner in a folder of its own, with no mismatch seeds:
+# make bench-held CORNER=ss
+$(BENCHES:%=bench-%): bench-%: netlists layout
+	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0 --out build/bench/$*-$(CORNER) -j 1
+
+# the model's characterisation file at a corner, from the model_sfdr bench.
+# signoff sim exits 1 when a row is missed, so the file itself is the test.
+$(MODEL_DIR)/tatsu_char_%.txt: $(NETLISTS) build/layout/tatsu_core.gds
+	rm -rf $(MODEL_DIR)/char-$* $@
+	-signoff sim $(CONFIG) model_sfdr --corner $* --out $(MODEL_DIR)/char-$* -j 1
+	cp $(MODEL_DIR)/char-$*/spec/model_sfdr/$*/tatsu_char.txt $@
+
+# a 4096-point spectrum on the model at one corner
+model-spectrum: $(MODEL_DIR)/tatsu_char_$(CORNER).txt
+	tclsh meas/model_study.tcl spectrum $(CORNER) $< $(MODEL_DIR)/results/spectrum-$(CORNER).txt \
+		doc/model_spectrum_$(CORNER).png; status=$$?; $(MAKE) model-results; exit $$status
+
+# sfdr against input frequency and amplitude on the model at every corner
+model-sweep: $(MODEL_DIR)/tatsu_char_tt.txt $(MODEL_DIR)/tatsu_char_ss.txt $(MODEL_DIR)/tatsu_char_ff.txt
+	status=0; for corner in tt ss ff; do \
+	  tclsh meas/model_study.tcl sweep $$corner $(MODEL_DIR)/tatsu_char_$$corner.txt \
+	    $(MODEL_DIR)/results/sweep-$$corner.txt || status=1; done; \
+	$(MAKE) model-results; exit $$status
+
+model-results:
+	tclsh meas/model_study.tcl report doc/model_results.md doc/model_sfdr_fin.png \
+		$(sort $(wildcard $(MODEL_DIR)/results/*.txt))
 
 # the sfdr record at one corner and its spectrum plot
 sfdr: netlists layout

@@ -1,38 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas common.tcl]
 source [file join $root meas noise_sum.tcl]
-
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
-    }
-    return $::env($name)
-}
-
-proc run_ngspice {deck_name text names} {
-    set deck [file join $::run_dir $deck_name.sp]
-    set handle [open $deck w]
-    puts $handle $text
-    close $handle
-    set log [file join $::run_dir $deck_name.log]
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        fail "ngspice failed on $deck_name: $message"
-    }
-    set handle [open $log r]
-    set output [read $handle]
-    close $handle
-    if {[regexp -line {^.*(?:[Ee]rror|aborted|failed).*$} $output line]} {
-        fail "$deck_name: $line"
-    }
-    set values [dict create]
-    foreach name $names {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]} {
-            fail "$deck_name printed no $name"
-        }
-        dict set values $name $value
-    }
-    return $values
-}
+source [file join $root meas command_bench.tcl]
 
 set run_dir [environment SIGNOFF_DIR]
 set header [file normalize [environment SIGNOFF_HEADER]]

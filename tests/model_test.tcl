@@ -1,0 +1,134 @@
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+source [file join $root meas common.tcl]
+source [file join $root meas noise_sum.tcl]
+source [file join $root meas model_char.tcl]
+source [file join $root meas model_run.tcl]
+
+set work [work_folder model]
+
+# an ideal track-and-hold at 1.2 V whose only error is a pedestal of 0.01 x^3,
+# so that its HD3 is 0.01 A^3 / 4 and its SFDR 67.96 dB at A = 0.4 V
+proc cubic_char {} {
+    set lines {
+        "# ideal track-and-hold with a cubic pedestal"
+        "scalar vdd_v 1.2" "scalar c_track_f 1e-12" "scalar beta 0.6" "scalar slew_v_per_s 1e8"
+        "scalar f_loop_hz 2e7" "scalar t_sample_s 3e-9" "scalar t_hold_s 15e-9" "scalar t_track_s 15e-9"
+        "scalar vocm_v 0.55"
+        "table ron_ohm 2" "0.2 100" "0.9 100"
+        "table gain 3" "-0.5 1e7" "0 1e7" "0.5 1e7"
+        "grid pedestal_v 16 2"
+    }
+    for {set i 0} {$i < 16} {incr i} {
+        set x [expr {-0.45 + 0.06 * $i}]
+        foreach y {-0.45 0.45} {
+            lappend lines [format "%.4f %.4f %.9e" $x $y [expr {0.01 * $x ** 3}]]
+        }
+    }
+    return "[join $lines \n]\n"
+}
+
+proc char_file {name text} {
+    return [write_file [file join $::work $name] $text]
+}
+
+# the model's sfdr on the sfdr bench's record, or the error message
+proc model_sfdr {char {plusargs {+vdd=1.2}}} {
+    set record [file join $::work record.txt]
+    if {[catch {model_record $::root $char $record $plusargs} message]} {
+        return "error: $message"
+    }
+    lassign [analyse_record [read_record $record 64] 31] spectrum sfdr
+    return [format "%.1f" $sfdr]
+}
+
+test model-cubic-pedestal {a cubic pedestal gives its HD3 within 0.5 dB} -body {
+    set sfdr [model_sfdr [char_file cubic.txt [cubic_char]]]
+    expr {abs($sfdr - 67.96) < 0.5}
+} -result 1
+
+test model-missing-char {a missing characterisation file stops the bench} -body {
+    model_sfdr [file join $work none.txt]
+} -match glob -result "error: no characterisation file*"
+
+test model-garbled-scalar {a garbled number stops the model} -body {
+    model_sfdr [char_file garbled.txt [string map {"scalar beta 0.6" "scalar beta 0,6"} [cubic_char]]]
+} -match glob -result "error: the model stopped: tatsu_model: ERROR: *line 4: expected 'scalar NAME VALUE'"
+
+test model-unknown-line {an unknown line stops the model} -body {
+    model_sfdr [char_file unknown.txt "[cubic_char]beta 0.6\n"]
+} -match glob -result "error: the model stopped: *cannot read 'beta'"
+
+test model-table-hole {a table one point short stops the model} -body {
+    model_sfdr [char_file hole.txt [string map {"table gain 3" "table gain 4"} [cubic_char]]]
+} -match glob -result "error: the model stopped: *table gain needs 'X Y' at point 4"
+
+test model-grid-hole {a grid one point short stops the model} -body {
+    set text [cubic_char]
+    set text [string range $text 0 [string last "0.4500 0.4500" $text]-1]
+    model_sfdr [char_file grid_hole.txt $text]
+} -match glob -result "error: the model stopped: *grid pedestal_v ends after 31 of 32 points"
+
+test model-missing-scalar {a missing scalar stops the model} -body {
+    model_sfdr [char_file no_beta.txt [string map {"scalar beta 0.6\n" ""} [cubic_char]]]
+} -match glob -result "error: the model stopped: *a scalar is missing"
+
+test model-other-supply {the model refuses a supply that it was not characterised at} -body {
+    model_sfdr [char_file supply.txt [cubic_char]] {+vdd=1.4}
+} -match glob -result "error: the model stopped: *supply 1.4 V, characterised at 1.2 V"
+
+test model-no-icarus {a missing Icarus stops the bench} -body {
+    set saved $env(PATH)
+    set env(PATH) [work_folder empty-path]
+    set result [model_sfdr [char_file cubic.txt [cubic_char]]]
+    set env(PATH) $saved
+    set result
+} -match glob -result "error: Icarus Verilog is not installed*"
+
+test model-icarus-error {an Icarus compile error stops the bench} -body {
+    set record [file join $work record.txt]
+    catch {model_record $root [char_file cubic.txt [cubic_char]] $record {+vdd=1.2} no_such_tb} message
+    set message
+} -match glob -result "iverilog failed:*"
+
+test debruijn-pairs {the level sequence holds every ordered pair once} -body {
+    set sequence [debruijn 7]
+    set pairs {}
+    set count [llength $sequence]
+    for {set i 0} {$i < $count} {incr i} {
+        lappend pairs [lindex $sequence $i],[lindex $sequence [expr {($i + 1) % $count}]]
+    }
+    list $count [llength [lsort -unique $pairs]]
+} -result {49 49}
+
+test pedestal-grid-hole {a level pair with no held sample is a hole} -body {
+    set levels {-0.1 0.0 0.1}
+    set sequence [debruijn 3]
+    lappend sequence [lindex $sequence 0]
+    set rows {}
+    for {set cycle 0} {$cycle < [llength $sequence] - 1} {incr cycle} {
+        lappend rows [list $cycle [lindex $levels [lindex $sequence $cycle]]]
+    }
+    catch {pedestal_grid $levels $sequence $rows 0} message
+    set message
+} -match glob -result "the pedestal run has no held sample in cycle 9*"
+
+test gain-error-flat {e(v) is v/A for a flat gain} -body {
+    format %.6g [gain_error {{-0.5 1000.0} {0.0 1000.0} {0.5 1000.0}} 0.4]
+} -result 0.0004
+
+test gain-error-outside {an output outside the gain table is refused} -body {
+    catch {gain_error {{-0.5 1000.0} {0.5 1000.0}} 0.6} message
+    set message
+} -result "output 0.6 lies outside the gain table, -0.5 to 0.5"
+
+test s1-devices-missing {a core with no S1 is refused} -body {
+    catch {s1_devices ".subckt tatsu_core inp inn\nx1 a b c d sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\n.ends\n"} message
+    set message
+} -result "no nfet with its gate on g1 touches inp in tatsu_core"
+
+test s1-devices-extracted {the extracted form of S1 is found} -body {
+    s1_devices ".subckt tatsu_core INP INN\nX71 botp g1 INP VSS sky130_fd_pr__nfet_01v8_lvt ad=2.32 w=8 l=0.15\n.ends\n"
+} -result {{x71 nin ng nbot 0 sky130_fd_pr__nfet_01v8_lvt ad=2.32 w=8 l=0.15}}
+
+file delete -force $work
+cleanupTests
