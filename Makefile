@@ -7,7 +7,8 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout layout-plot test check signoff sim sfdr driver-window crossed crossed-runs clean
+.PHONY: all netlists layout layout-plot test check signoff sim sfdr driver-window crossed crossed-runs \
+	gate-level-plot held-error-plot plot-runs ron-plot clean
 
 all: netlists layout
 
@@ -76,6 +77,41 @@ build/crossed/%/command:
 	@mkdir -p build/crossed/$*
 	mv build/crossed/$*.log build/crossed/$*/sim.log
 	echo '$(crossed_command)' > $@
+
+# datasheet plots from signoff sim, one run folder per corner.
+# two corners run at once on two cores each, so at most four ngspice runs share the machine.
+# signoff sim exits 1 on a missed row, so its status goes to the log and the plot script checks every point.
+PLOT_CORNERS := tt ss ff
+GATE_LEVEL_VDD := 1.1,1.2,1.3,1.4
+HELD_VID := -0.45,-0.40,-0.35,-0.30,-0.25,-0.20,-0.15,-0.10,-0.05,0,0.05,0.10,0.15,0.20,0.25,0.30,0.35,0.40,0.45
+
+gate-level-plot: netlists layout
+	rm -rf $(PLOT_CORNERS:%=build/plots/bootdrv-%)
+	$(MAKE) -j 2 plot-runs PLOT_RUNS="$(PLOT_CORNERS:%=bootdrv-%)"
+	tclsh meas/gate_level_plot.tcl $(CONFIG) doc/gate_level.png $(foreach corner,$(PLOT_CORNERS),$(corner)=build/plots/bootdrv-$(corner))
+
+held-error-plot: netlists layout
+	rm -rf $(PLOT_CORNERS:%=build/plots/held-%)
+	$(MAKE) -j 2 plot-runs PLOT_RUNS="$(PLOT_CORNERS:%=held-%)"
+	tclsh meas/held_error_plot.tcl $(CONFIG) doc/held_error.png $(foreach corner,$(PLOT_CORNERS),$(corner)=build/plots/held-$(corner))
+
+plot-runs: $(PLOT_RUNS:%=build/plots/%/command)
+
+# a run is named bench-corner
+plot_words = $(subst -, ,$*)
+plot_sweep = $(if $(filter bootdrv,$(word 1,$(plot_words))),vdd=$(GATE_LEVEL_VDD),vid=$(HELD_VID))
+plot_command = signoff sim $(CONFIG) $(word 1,$(plot_words)) --corner $(word 2,$(plot_words)) --at $(plot_sweep) --samples 0 --out build/plots/$* -j 2
+
+build/plots/%/command:
+	@mkdir -p build/plots
+	$(plot_command) > build/plots/$*.log 2>&1; echo "exit $$?" >> build/plots/$*.log
+	@mkdir -p build/plots/$*
+	mv build/plots/$*.log build/plots/$*/sim.log
+	echo '$(plot_command)' > $@
+
+# on-resistance of S1 from the characterisation files of the three corners
+ron-plot:
+	tclsh meas/ron_plot.tcl doc/ron_s1.png tt=$(CHAR_TT) ss=$(CHAR_SS) ff=$(CHAR_FF)
 
 clean:
 	rm -rf build

@@ -31,16 +31,6 @@ test spectrum-no-gnuplot {a good record fails when gnuplot is missing} -body {
     list {*}[lrange $result 0 3] [string match "*gnuplot*" [lindex $result 4]]
 } -result {1 0 1 0 1}
 
-# size from the png header
-proc png_size {path} {
-    set data [read_file $path]
-    if {[string range $data 0 7] ne "\x89PNG\r\n\x1a\n"} {
-        return "not a png"
-    }
-    binary scan [string range $data 16 23] II width height
-    list $width $height
-}
-
 test spectrum-plot {the known record gives a small 640 by 400 image and its sfdr} -body {
     set image [file join $work hd3.png]
     lassign [run_script $tclsh $script [file join $cases sfdr_hd3.txt] $image] code out err

@@ -43,3 +43,13 @@ proc run_script {args} {
     }
     return [list $code [string trim [read_file $out]] [string trim [read_file $err]]]
 }
+
+# width and height from a png header
+proc png_size {path} {
+    set data [read_file $path]
+    if {[string range $data 0 7] ne "\x89PNG\r\n\x1a\n"} {
+        return "not a png"
+    }
+    binary scan [string range $data 16 23] II width height
+    list $width $height
+}
