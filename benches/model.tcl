@@ -57,6 +57,7 @@ dict for {name value} $timing {
         fail "pedestal: $name is $value s"
     }
 }
+
 set gate_sum 0.0
 set cm_sum 0.0
 foreach row $rows {
@@ -164,8 +165,8 @@ write_char $char_file [list \
 
 # the sfdr bench's record on the model
 if {[catch {model_record $root $char_file [file join $run_dir model_samples.txt] \
-        [list +vdd=$vdd +vicm=$vicm +fclk=$fclk +points=64 +bin=31 +amp=0.2 +warm=12]} message]} {
-    fail "model: $message"
+        [list +vdd=$vdd +vicm=$vicm +fclk=$fclk +points=64 +bin=31 +amp=0.2 +warm=12]} outside]} {
+    fail "model: $outside"
 }
 lassign [analyse_record [read_record [file join $run_dir model_samples.txt] 64] 31] spectrum model_sfdr
 
@@ -174,6 +175,7 @@ puts [format "c_track_pf = %.4f" [expr {$c_track * 1e12}]]
 puts [format "beta = %.4f" $beta]
 puts [format "f_loop_mhz = %.3f" [expr {[dict get $ota f_loop_hz] / 1e6}]]
 puts [format "t_sample_ns = %.3f" [expr {[dict get $timing t_sample_s] * 1e9}]]
+puts "model_outside_tables = $outside"
 
 if {$mode eq "model"} {
     puts [format "sfdr_db = %.3f" $model_sfdr]

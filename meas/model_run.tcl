@@ -10,7 +10,8 @@ proc model_tools {} {
 }
 
 # compiles the model and the record testbench for one characterisation file,
-# runs it with the given plusargs and checks that it wrote its record
+# runs it with the given plusargs, checks that it wrote its record and
+# returns the count of its look-ups outside the tables
 proc model_record {root char_file out_file plusargs {testbench tatsu_record_tb}} {
     model_tools
     if {![file isfile $char_file]} {
@@ -38,4 +39,8 @@ proc model_record {root char_file out_file plusargs {testbench tatsu_record_tb}}
     if {![file isfile $out_file]} {
         error "the model wrote no record to $out_file"
     }
+    if {![regexp -line {^tatsu_model: outside_tables = (\d+)$} $output -> outside]} {
+        error "the model printed no count of look-ups outside its tables"
+    }
+    return $outside
 }

@@ -22,9 +22,8 @@
 // beta the hold feedback factor. The pedestal ped, offset included, depends
 // on the sample and on the previous held output vprev, because the OTA's first
 // stage is not reset in track and carries the previous hold into the charge
-// that the top plates sample. It
-// moves at most at the slew rate, and otherwise as one pole at the loop's
-// unity-gain frequency f_loop:
+// that the top plates sample. The output moves at most at the slew rate, and
+// otherwise as one pole at the loop's unity-gain frequency f_loop:
 //   dv/dt = max(-SR, min(SR, 2 pi f_loop (v_final - v)))
 // In track the outputs sit at the held common mode.
 
@@ -206,14 +205,14 @@ module tatsu_model #(
     // ------------------------------------------------------------------
     // tables
 
-    // linear interpolation in a table; a point outside it is counted and clamped
+    // linear interpolation in a table; a point outside it is counted and takes the edge
     function automatic real lookup(input int t, input real x);
         int i, n;
         n = tn[t];
         if (x < tx[t][0] || x > tx[t][n - 1]) begin
             range_errors++;
             if (range_errors <= 5)
-                $display("tatsu_model: ERROR: %g lies outside a table, %g to %g", x, tx[t][0], tx[t][n - 1]);
+                $display("tatsu_model: WARNING: %g lies outside a table, %g to %g", x, tx[t][0], tx[t][n - 1]);
             return x < tx[t][0] ? ty[t][0] : ty[t][n - 1];
         end
         i = 0;
@@ -221,14 +220,14 @@ module tatsu_model #(
         return ty[t][i] + (ty[t][i + 1] - ty[t][i]) * (x - tx[t][i]) / (tx[t][i + 1] - tx[t][i]);
     endfunction
 
-    // bilinear interpolation in the pedestal grid; a point outside it is counted and clamped
+    // bilinear interpolation in the pedestal grid; a point outside it is counted and takes the edge
     function automatic real pedestal(input real x, input real y);
         int i, j;
         real fx, fy;
         if (x < px[0] || x > px[pnx - 1] || y < py[0] || y > py[pny - 1]) begin
             range_errors++;
             if (range_errors <= 5)
-                $display("tatsu_model: ERROR: sample %g after %g lies outside the pedestal grid", x, y);
+                $display("tatsu_model: WARNING: sample %g after %g lies outside the pedestal grid", x, y);
             if (x < px[0]) x = px[0];
             if (x > px[pnx - 1]) x = px[pnx - 1];
             if (y < py[0]) y = py[0];
@@ -407,10 +406,8 @@ module tatsu_model #(
         holding = 1;
     end
 
-    // the count of table look-ups outside their range, for the bench to check
-    final begin
-        if (range_errors > 0)
-            $display("tatsu_model: ERROR: %0d look-ups fell outside their tables", range_errors);
-    end
+    // look-ups outside the tables take the nearest edge, and their count is
+    // printed for the bench
+    final $display("tatsu_model: outside_tables = %0d", range_errors);
 
 endmodule

@@ -85,7 +85,6 @@ end
 alter vvod dc=0
 alterparam stepv=0.2
 reset
-option trtol=1
 tran 0.5n 1.5u 0.9u 1n
 let vout = v(outp) - v(outn)
 let slope = abs(deriv(vout))

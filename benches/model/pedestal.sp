@@ -1,8 +1,7 @@
 * pedestal bench of the model's characterisation: the whole circuit takes a
 * sequence of dc levels, one per track phase, in which every level follows
 * every other once, so each held sample has a known sample and a known
-* previous held output. The levels and their times come in from the script
-* as the parameters nlevels and the source lines below.
+* previous held output. The script writes the sources and the cycles read.
 .include benches/fixture.spi
 
 vdd vdd 0 {vdd}
