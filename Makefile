@@ -141,8 +141,13 @@ build/plots/%/command:
 	mv build/plots/$*.log build/plots/$*/sim.log
 	echo '$(plot_command)' > $@
 
-# on-resistance of S1 from the characterisation files of the three corners
-ron-plot:
+# on-resistance of S1 from the characterisation files of the three corners,
+# by default those of the model targets
+CHAR_TT ?= $(MODEL_DIR)/tatsu_char_tt.txt
+CHAR_SS ?= $(MODEL_DIR)/tatsu_char_ss.txt
+CHAR_FF ?= $(MODEL_DIR)/tatsu_char_ff.txt
+
+ron-plot: $(CHAR_TT) $(CHAR_SS) $(CHAR_FF)
 	tclsh meas/ron_plot.tcl doc/ron_s1.png tt=$(CHAR_TT) ss=$(CHAR_SS) ff=$(CHAR_FF)
 
 clean:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began by reading and calculation, without simulation. Each finding below states the case that fails, its severity, the change made to the plan and the bench or run that covers it. Findings R10 and R11 came from a second reading of the plan, R12 to R22 from a review of the first cut, and R23 to R27 from simulations of the extracted core. R10 was reproduced in a block simulation (6.9 mV at tt) before its fix. R11 was designed out from the start, so the failing gate clamp was not simulated, and the bootdrv bench measures the droop of the driver that was built.
+The plan was reviewed before design work began by reading and calculation, without simulation. Each finding below states the case that fails, its severity, the change made to the plan and the bench or run that covers it. Findings R10 and R11 came from a second reading of the plan, R12 to R22 from a review of the first cut, R23 to R27 from simulations of the extracted core, and R28 from the characterisation of the real-number model. R10 was reproduced in a block simulation (6.9 mV at tt) before its fix. R11 was designed out from the start, so the failing gate clamp was not simulated, and the bootdrv bench measures the droop of the driver that was built.
 
 .. list-table::
    :header-rows: 1
@@ -147,6 +147,11 @@ The plan was reviewed before design work began by reading and calculation, witho
      - moderate
      - Not fixed. The rail rises by 40 to 52 mV from 1.1 to 1.4 V, most of the spread, so a rail that holds its level over the supply is the fix. Larger boost capacitors would take only about 9 mV off (doc/notes/layout-crossed-window.md).
      - gate_level_ss row of the crossed configuration, open in signoff/pending
+   * - R28
+     - The plan's model takes the pedestal as a function of the sample alone. The first stage of the OTA is not reset in track and keeps about 0.8 times the previous held output when S4 closes, so each held sample carries up to 1 mV of the previous one, which makes most of the HD3 at 31/64 fclk. A model without it reads about 86 dB at ss against 69.1 dB on the transistors.
+     - moderate
+     - The pedestal is a grid against the sample and the previous held output, measured with a de Bruijn sequence of seven DC levels on the whole circuit, and the model keeps the previous output as a state. A part of the error that depends on the input moving in track is not modelled (doc/notes/model-hold-memory.md).
+     - model and model_sfdr benches, model_agreement row, open in signoff/pending at ss and ff
 
 Driver comparison
 -----------------

@@ -128,6 +128,26 @@ The noise estimate at ff splits into 138.4 uVrms of sampled noise, 2kT(Cs + Cp +
 
 ![Spectrum of the held samples at tt](doc/sfdr_tt.png)
 
+## Model
+
+model/tatsu_model.sv is a real-number SystemVerilog model of the whole IP (module tatsu_model, the IP's pins with the analog ones as reals), written as its equations. In track each bottom plate follows its input through the source resistance and the on-resistance of S1 at its level. The fall of G1E takes the sample, and in hold the output moves at the slew rate or as one pole at the hold loop's unity-gain frequency towards the value at which the sample, plus the pedestal, less the OTA's finite-gain error e(v)/beta, equals the output. The pedestal is a grid against the sample and the previous held output (doc/notes/model-hold-memory.md, R28). Every parameter is read from a characterisation file of one corner, and the model refuses another supply than the one it was characterised at.
+
+The characterisation file is written by the command bench model (benches/model.tcl), which lists every cell and simulates at the run's corner, through signoff's header and netlist, with the extracted core:
+
+| Deck | What it gives |
+|---|---|
+| benches/model/pedestal.sp | the whole circuit with a de Bruijn sequence of seven DC levels (54 clock cycles): the pedestal grid, the boosted gate level, the output common mode and the delays of G1E, G2 and G1 from the clock edges |
+| a deck of S1's devices alone, taken from the netlist | Ron of S1 from 0.25 to 0.85 V at the boosted gate level |
+| a hold-capacitor deck | the hold capacitance at the corner, to which the bottom plate's wiring is added |
+| benches/model/ota.sp | the OTA in its hold configuration: the open-loop gain against differential output from -0.5 to 0.5 V, the hold loop's unity-gain frequency, its feedback factor and the slew rate on a 0.4 V step |
+
+The bench then runs the model in Icarus on the sfdr bench's 64-point record (model/tatsu_record_tb.sv), simulates the same record on the transistors, and prints model_sfdr_db, transistor_sfdr_db and sfdr_error_db, the figure of the locked row model_agreement. The bench model_sfdr makes the same characterisation and model run without the transistor record, and its sfdr_db is held to a row of the project's own, model_sfdr (at least 58 dB), at which the model fault is aimed. The bench fails with a message when a simulation fails, when the characterisation file is missing or garbled or a table or the grid has a hole, and when Icarus is missing or stops on an error (tests/model_test.tcl).
+
+Longer records run on the model from make targets, which write their results with the command that made each figure, failures included, into doc/model_results.md:
+
+    make model-spectrum CORNER=tt     # 4096 held samples near 31/64 fclk
+    make model-sweep                  # SFDR against input frequency and amplitude at tt, ss and ff
+
 ## Setting up
 
 The main job simulates the 64-sample SFDR record of the whole circuit at the typical corner and plots its spectrum into doc/sfdr_tt.png (made by meas/spectrum_plot.tcl from the held samples of that run):
@@ -139,6 +159,8 @@ The tests of the measurement scripts run with:
     make test
 
 CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs `make check`: it netlists every schematic, draws the core (`make layout`), runs `signoff run` on every configuration in signoff/ (tatsu.toml for the whole circuit, tatsu_core.toml for the drawn core), prints signoff/pending and runs the tests. Only a last line of SIGNOFF PASS is a sign-off, and tatsu.toml ends in SIGNOFF OPEN while rows stand in signoff/pending. The layout picture is redrawn with `make layout-plot`. One bench at one corner runs with `make sim BENCH=function CORNER=ss`, and the gate-drive window of the drivers at its five points with `make driver-window`.
+
+Each bench also runs alone at one corner, with no mismatch seeds, in a folder of its own under build/bench/, for example `make bench-held CORNER=ss` or `make bench-model CORNER=tt`. The datasheet's plots of the gate level against supply and of the held error against DC input are redrawn from their simulations by `make gate-level-plot` and `make held-error-plot`, and the plot of Ron of S1 by `make ron-plot` from the characterisation files of the model targets.
 
 The crossed corners (ss at 1.4 V, ff at 1.1 V, and ss with low and ff with high resistance and capacitance at both supply ends) are run outside CI, each block on its shortest bench, by
 
@@ -154,7 +176,8 @@ which uses signoff/crossed/tatsu_crossed.toml and writes doc/crossed_corners.md 
 | ngspice 45 | every simulation, one thread per run, Gear integration |
 | xschem | netlists the leaf schematics (cells/xschemrc adds cells/ to the kit's library path) |
 | tclsh 8.6 with tcllib | the measurement scripts in meas/ and their tests in tests/ |
-| gnuplot (Debian's gnuplot-nox) | the spectrum plot of `make sfdr` |
+| gnuplot (Debian's gnuplot-nox) | the plots in doc/ |
+| Icarus Verilog 13 (iverilog, vvp) | runs the real-number model in the model benches and the model targets |
 | Magic | draws the core from layout/tatsu_core.tcl with the kit's device generators, and extracts it inside signoff |
 | netgen and KLayout | LVS and the kit's DRC deck, run by signoff. KLayout's Python module ($PYTHON_EXE) draws doc/core_layout.png |
 | SKY130 (sky130A under PDK_ROOT) | device models, xschem symbols and Magic's technology |

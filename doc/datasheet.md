@@ -2,6 +2,19 @@
 
 Tatsu is a fully differential bottom-plate track-and-hold with flip-around hold for a 10-bit column ADC, on SKY130. Its sampling switches are low-threshold NMOS devices whose gates are lifted above VDD by differential bootstrapped inverters fed from an internal clamped rail, so it samples a 0.8 Vppd input around 0.55 V from a supply as low as 1.1 V. The switches, drivers and hold capacitors form a drawn core of 165.5 by 62.0 um, and every figure here comes from its extracted layout with the other cells as schematics. The measured figures of every row of the specification are in the README, and this sheet gives the operating conditions and the interface that those figures assume.
 
+## Ports
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.1 to 1.4 V |
+| VSS | supply | 0 V and substrate |
+| CLK | input | sample clock, VDD swing, high for track, 50 % duty |
+| IBIAS | input | bias current, 10 uA sourced into an NMOS diode |
+| INP, INN | input | differential input, 0.8 Vppd full scale around 0.55 V |
+| OUTP, OUTN | output | held differential output around VOCM, valid from 10 ns before CLK rises back to the hold window's start |
+
+In track (CLK high) the outputs are shorted together at the output common mode. The sample is taken when CLK falls, and the held value is ready for the ADC well before CLK rises again.
+
 ## Operating conditions
 
 | Quantity | Value |
@@ -35,6 +48,31 @@ The non-overlap at ss is 3.6 ns over the plan's budget, because the drawn wiring
 ## Supply current
 
 The whole circuit draws 373 uA at tt, 1.2 V, 27 C with a full-scale tone (supply bench of the same CI run). The clock generator, the three drivers and their rail take 78 uA of it in the bootdrv bench at tt, of which the rail's shunt clamp and its reference take 70 uA, so the OTA, the CMFB and the bias take about 295 uA.
+
+## Performance
+
+<!-- performance table, written by meas/datasheet_rows.tcl -->
+<!-- end of the performance table -->
+
+The row model_sfdr is the project's own. The others are the specification's, and the review rows of the project (review_*) check the cases of doc/design_review.rst.
+
+## Curves
+
+The held error against DC differential input is below 1 mV at tt and 2 mV at ff, and flat within 0.2 mV at ss, where the OTA has the most gain (held bench at 19 inputs per corner, `make held-error-plot`, extracted core):
+
+![Held error against DC input](held_error.png)
+
+The boosted level of the switch gates does not track the supply, and stays inside the window from 1.1 to 1.4 V at every corner (bootdrv bench at four supplies per corner, `make gate-level-plot`, extracted core):
+
+![Boosted gate level against supply](gate_level.png)
+
+The on-resistance of S1 at the boosted gate level rises with the input, and this rise makes the track phase's small distortion. The curves are the model's characterisation at each corner (the devices of S1 from the extracted netlist, their gate at the level that the whole circuit reaches, `make ron-plot`):
+
+![On-resistance of S1 against input](ron_s1.png)
+
+The SFDR against input frequency of a full-scale tone comes from the real-number model, not from the transistors (`make model-sweep`, 256 held samples a point, doc/model_results.md):
+
+![SFDR against input frequency, real-number model](model_sfdr_fin.png)
 
 ## Layout
 

@@ -17,12 +17,14 @@ In track S4 shorts the outputs, but the OTA's first stage is not reset. When S4 
 
 The pedestal is now a grid against the sample and the previous held output. It comes from a de Bruijn sequence of seven DC levels from -0.45 to 0.45 V, in which every level follows every other once (54 clock cycles on the whole circuit, `benches/model/pedestal.sp`). The model keeps the previous held output as a state.
 
-## Attempts, at ss
+## Attempts
 
-| Attempt | Model SFDR | Transistors |
+| Attempt | Model SFDR at ss | Transistors at ss |
 |---|---|---|
-| pedestal against the sample alone | about 86 dB (static curve, computed) | 69.1 dB |
-| grid against the sample and the previous hold, bilinear (the present model, model_sfdr bench) | 75.1 dB | 69.1 dB |
-| the same grid with bicubic interpolation, and a form in which the memory follows the step of the bottom plate when S1 closes (computed) | 74.7 and 80.9 dB | 69.1 dB |
+| 1. pedestal against the sample alone | about 86 dB (static curve, computed) | 69.1 dB |
+| 2. grid against the sample and the previous hold (the present model) | 75.1 dB | 69.1 dB |
+| 3. as 2, with the first stage's differential output as a state of the model, kicked by the output reset and driven in track by the bottom plates' movement | 75.1 dB | 69.1 dB |
 
-The same sine values applied as a staircase of DC levels, one per track phase, give 73.0 dB on the transistors at ss. So about 2 dB of the gap is the grid's coarse spacing, and about 4 dB comes from the input moving during the track. The charge that the moving bottom plate draws through S2 reaches the first stage while it is still free, and its timing changes the first stage's state at the sample. A DC characterisation cannot see this, and the model would need the first stage's state as a variable driven by the current through S2. That is not built, so model_agreement stays pending where the error exceeds 3 dB.
+Attempts 2 and 3 ran in the model_sfdr bench on the extracted core. The third measured the first stage's state in the pedestal run, early in each track and at its end, and fitted it against the sample and the previous output. It decays with a time constant of 641 ns, takes -0.83 times the previous output when S4 shorts the outputs, and follows the bottom plates' movement only by 0.032 V/V. The charge that the moving bottom plates draw through S2 therefore barely reaches the first stage, and the attempt was taken out of the model again.
+
+The same sine values applied on the transistors as a staircase of DC levels, one per track phase, give 73.0 dB at ss. So about 2 dB of the gap lies in the grid's spacing of 0.15 V, and about 4 dB in the input moving during the track by a mechanism that is still unknown. It is neither the track phase with Ron(vin) (the sampled bottom plate is clean) nor the first stage's state. At tt the model meets the row (75.6 against 75.4 dB, model bench), and at ff it reads 67.6 against 70.8 dB. model_agreement stays pending at ss and ff.
