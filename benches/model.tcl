@@ -97,36 +97,11 @@ run_ngspice ron $ron_deck {}
 if {[catch {core_capacitors $netlist_text} caps]} {
     fail $caps
 }
-set cap_lines {}
-set holdcap_lines {}
-set index 0
-foreach side {p n} {
-    foreach unit [dict get $caps hold_$side] {
-        lassign $unit width length mf
-        incr index
-        if {$side eq "p"} {
-            lappend cap_lines "xcs$index plate 0 sky130_fd_pr__cap_mim_m3_1 W=$width L=$length MF=$mf m=$mf"
-        }
-        lappend holdcap_lines "xcs$side$index bot$side top$side sky130_fd_pr__cap_mim_m3_1 W=$width L=$length MF=$mf m=$mf"
-    }
-    lappend holdcap_lines "cwire$side top$side vss [dict get $caps wire_$side]"
-}
-set cap_deck "hold capacitance
-.include $header
-.option sparse
-vplate plate 0 dc 0 ac 1
-[join $cap_lines \n]
-.control
-ac lin 1 1e6 1e6
-let cs_f = imag(-i(vplate))/(2*pi*1e6)
-print cs_f
-.endc
-.end"
-set cs [dict get [run_ngspice hold_cap $cap_deck {cs_f}] cs_f]
+set cs [hold_capacitance $caps $header]
 set c_track [expr {$cs + [bottom_wiring $netlist_text p]}]
 
 # ota in its hold configuration
-set ota [run_ngspice ota [template ota [list @HOLDCAPS@ [join $holdcap_lines \n]]] \
+set ota [run_ngspice ota [template ota [list @HOLDCAPS@ [join [hold_cap_lines $caps] \n]]] \
     {plate_ratio cin_f f_loop_hz slew_v_per_s}]
 
 # tables, and the pedestal less the ota's finite-gain error

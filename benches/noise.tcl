@@ -26,36 +26,11 @@ if {[catch {core_capacitors $netlist_text} caps]} {
 }
 
 # hold capacitance at the corner's cap models
-set lines {}
-set index 0
-foreach unit [dict get $caps hold_p] {
-    lassign $unit width length mf
-    lappend lines "xcs[incr index] plate 0 sky130_fd_pr__cap_mim_m3_1 W=$width L=$length MF=$mf m=$mf"
-}
-set cap_deck "hold capacitance
-.include $header
-.option sparse
-vplate plate 0 dc 0 ac 1
-[join $lines \n]
-.control
-ac lin 1 1e6 1e6
-let cs_f = imag(-i(vplate))/(2*pi*1e6)
-print cs_f
-.endc
-.end"
-set cs [dict get [run_ngspice hold_cap $cap_deck {cs_f}] cs_f]
+set cs [hold_capacitance $caps $header]
 set cp [dict get $caps wire_p]
 
 # ota in hold, with the same hold capacitors and top-plate loads
-set hold_lines {}
-foreach side {p n} {
-    set index 0
-    foreach unit [dict get $caps hold_$side] {
-        lassign $unit width length mf
-        lappend hold_lines "xcs$side[incr index] bot$side top$side sky130_fd_pr__cap_mim_m3_1 W=$width L=$length MF=$mf m=$mf"
-    }
-    lappend hold_lines "cwire$side top$side vss [dict get $caps wire_$side]"
-}
+set hold_lines [hold_cap_lines $caps]
 set handle [open [file join $root benches noise ota_noise.sp] r]
 set body [read $handle]
 close $handle

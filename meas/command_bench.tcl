@@ -56,3 +56,40 @@ proc run_ngspice {deck_name text names} {
     }
     return $values
 }
+
+# hold capacitors of both sides from core_capacitors, with their top-plate
+# wiring, as instance lines between botp/topp and botn/topn
+proc hold_cap_lines {caps} {
+    set lines {}
+    foreach side {p n} {
+        set index 0
+        foreach unit [dict get $caps hold_$side] {
+            lassign $unit width length mf
+            lappend lines "xcs$side[incr index] bot$side top$side sky130_fd_pr__cap_mim_m3_1 W=$width L=$length MF=$mf m=$mf"
+        }
+        lappend lines "cwire$side top$side vss [dict get $caps wire_$side]"
+    }
+    return $lines
+}
+
+# one side's hold capacitance at the corner's cap models
+proc hold_capacitance {caps header} {
+    set lines {}
+    set index 0
+    foreach unit [dict get $caps hold_p] {
+        lassign $unit width length mf
+        lappend lines "xcs[incr index] plate 0 sky130_fd_pr__cap_mim_m3_1 W=$width L=$length MF=$mf m=$mf"
+    }
+    set deck "hold capacitance
+.include $header
+.option sparse
+vplate plate 0 dc 0 ac 1
+[join $lines \n]
+.control
+ac lin 1 1e6 1e6
+let cs_f = imag(-i(vplate))/(2*pi*1e6)
+print cs_f
+.endc
+.end"
+    return [dict get [run_ngspice hold_cap $deck {cs_f}] cs_f]
+}

@@ -17,9 +17,9 @@ proc model_record {root char_file out_file plusargs {testbench tatsu_record_tb}}
     if {![file isfile $char_file]} {
         error "no characterisation file $char_file"
     }
-    set dir [file dirname [file normalize $out_file]]
-    set image [file join $dir $testbench.vvp]
-    set log [file join $dir $testbench.log]
+    set stem [file rootname [file normalize $out_file]]
+    set image $stem.vvp
+    set log $stem.log
     file delete -force $image $out_file
     set sources [list [file join $root model tatsu_model.sv] [file join $root model $testbench.sv]]
     if {[catch {exec iverilog -g2012 -o $image \

@@ -25,7 +25,7 @@ proc scalar_from {char name} {
 
 proc record_sfdr {char points bin amplitude} {
     global root
-    set dir [file join [file dirname [file normalize $char]] records]
+    set dir [file rootname [file normalize $char]]-records
     file mkdir $dir
     set record [file join $dir record-$points-$bin-$amplitude.txt]
     set vdd [scalar_from $char vdd_v]

@@ -11,9 +11,9 @@ Tatsu is a fully differential bottom-plate track-and-hold with flip-around hold 
 | CLK | input | sample clock, VDD swing, high for track, 50 % duty |
 | IBIAS | input | bias current, 10 uA sourced into an NMOS diode |
 | INP, INN | input | differential input, 0.8 Vppd full scale around 0.55 V |
-| OUTP, OUTN | output | held differential output around VOCM, valid from 10 ns before CLK rises back to the hold window's start |
+| OUTP, OUTN | output | held differential output around VOCM, 1 pF load per side |
 
-In track (CLK high) the outputs are shorted together at the output common mode. The sample is taken when CLK falls, and the held value is ready for the ADC well before CLK rises again.
+In track (CLK high) the outputs are shorted together at the output common mode. The sample is taken when G1E falls, a few nanoseconds after CLK falls, and every bench reads the held value 10 ns before CLK rises again.
 
 ## Operating conditions
 
@@ -73,6 +73,34 @@ The on-resistance of S1 at the boosted gate level rises with the input, and this
 The SFDR against input frequency of a full-scale tone comes from the real-number model, not from the transistors (`make model-sweep`, 256 held samples a point, doc/model_results.md):
 
 ![SFDR against input frequency, real-number model](model_sfdr_fin.png)
+
+## Real-number model
+
+model/tatsu_model.sv models the whole IP for simulations of the column ADC that are too long for transistors. It is one module, tatsu_model, with the IP's pins, the analog ones as reals:
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| CHAR_FILE | tatsu_char.txt | characterisation file of one corner |
+| RSOURCE | 100.0 | resistance of the source on each input pin, ohm |
+| TICK | 5.0 | longest integration step while the inputs stand still, ns |
+
+The inputs are taken as moving linearly between their changes, so a testbench should update them at least every nanosecond for a tone near Nyquist (model/tatsu_record_tb.sv uses 1 ns). The model stops with a message on a characterisation file that is missing, garbled or has a hole, and at a supply 5 mV or more away from the one it was characterised at. It counts the look-ups that fall outside its tables and prints the count at the end. A characterisation file is written at a corner by the model_sfdr bench, for example by `make build/model/tatsu_char_tt.txt`. The main figures of the files of the model targets are:
+
+| Figure | tt, 1.2 V, 27 C | ss, 1.1 V, 0 C | ff, 1.4 V, 70 C |
+|---|---|---|---|
+| boosted gate level of S1 at the end of track | 1.743 V | 1.724 V | 1.806 V |
+| Ron of S1 at 0.35, 0.55 and 0.75 V | 121, 157 and 252 ohm | 124, 169 and 316 ohm | 119, 148 and 205 ohm |
+| track capacitance of a bottom plate | 1.098 pF | 1.232 pF | 0.973 pF |
+| OTA open-loop gain at 0 and 0.4 V of output | 4513 and 4241 | 4367 and 3959 | 4476 and 4229 |
+| hold feedback factor beta | 0.598 | 0.628 | 0.566 |
+| unity-gain frequency of the hold loop | 7.93 MHz | 7.51 MHz | 8.24 MHz |
+| slew rate on a 0.4 V step | 6.7 V/us | 6.2 V/us | 8.2 V/us |
+| G1E falls after CLK falls (the sample) | 2.6 ns | 5.9 ns | 1.2 ns |
+| G2 rises after CLK falls (the hold) | 15.7 ns | 35.1 ns | 8.1 ns |
+| G1 rises after CLK rises (the track) | 15.3 ns | 34.3 ns | 7.8 ns |
+| held output common mode | 0.544 V | 0.554 V | 0.532 V |
+
+On the sfdr bench's record the model reads within the 3 dB of model_agreement at tt, and misses it at ss and ff (see Performance). It carries the memory of the previous hold that the OTA's unreset first stage leaves in each sample, but not a further error that depends on the input moving during the track and that makes the transistors' SFDR about 4 dB worse at ss (doc/notes/model-hold-memory.md). Its SFDR is therefore optimistic at ss and pessimistic at ff.
 
 ## Layout
 
