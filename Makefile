@@ -61,7 +61,7 @@ $(MODEL_DIR)/tatsu_char_%.txt: $(NETLISTS) build/layout/tatsu_core.gds
 # a 4096-point spectrum on the model at one corner
 model-spectrum: $(MODEL_DIR)/tatsu_char_$(CORNER).txt
 	tclsh meas/model_study.tcl spectrum $(CORNER) $< $(MODEL_DIR)/results/spectrum-$(CORNER).txt \
-		doc/model_spectrum_$(CORNER).png; status=$$?; $(MAKE) model-results; exit $$status
+		$(MODEL_DIR)/results/spectrum-$(CORNER).png; status=$$?; $(MAKE) model-results; exit $$status
 
 # sfdr against input frequency and amplitude on the model at every corner
 model-sweep: $(MODEL_DIR)/tatsu_char_tt.txt $(MODEL_DIR)/tatsu_char_ss.txt $(MODEL_DIR)/tatsu_char_ff.txt
