@@ -41,7 +41,7 @@ The clock generator derives the phases from CLK. All times are at the switch gat
 | highest boosted level, overshoot included | at most 1.90 V | 1.792 V | 1.757 V | 1.862 V |
 | driver rail | | 0.961 V | 0.935 V | 1.012 V |
 
-The boosted level does not follow the supply. At the other supply end the same bench gives 1.740 V at ss, 1.4 V and 1.679 V at ff, 1.1 V, and after 1024 idle clock cycles the first track phase reaches 1.694 V at ss, 1.1 V (bootdrv_long bench). The input is sampled when G1E falls, about 3 ns after CLK falls at tt. Every bench reads the held output 10 ns before CLK rises, and the settling within the hold window has not been characterised apart from that.
+The boosted level follows the supply only in part, by about 0.2 V/V through the rail. At the other supply end the same bench gives 1.740 V at ss, 1.4 V and 1.679 V at ff, 1.1 V, and after 1024 idle clock cycles the first track phase reaches 1.694 V at ss, 1.1 V (bootdrv_long bench). The input is sampled when G1E falls, about 3 ns after CLK falls at tt. Every bench reads the held output 10 ns before CLK rises. The hold loop's unity-gain frequency and slew rate, which set the settling within the hold window, are in the model's characterisation below.
 
 The non-overlap at ss is 3.6 ns over the plan's budget, because the drawn wiring slows the drivers' delay path (doc/notes/layout-driver-delay-wiring.md). The hold window, which the budget protects, keeps 12 ns over its 460 ns.
 
@@ -62,7 +62,7 @@ The held error against DC differential input is below 1 mV at tt and 2 mV at ff,
 
 ![Held error against DC input](held_error.png)
 
-The boosted level of the switch gates does not track the supply, and stays inside the window from 1.1 to 1.4 V at every corner (bootdrv bench at four supplies per corner, `make gate-level-plot`, extracted core):
+The boosted level of the switch gates rises by 60 to 70 mV from 1.1 to 1.4 V, with the rail, and stays inside the window at every corner (bootdrv bench at four supplies per corner, `make gate-level-plot`, extracted core):
 
 ![Boosted gate level against supply](gate_level.png)
 

@@ -8,11 +8,36 @@ This file is written by `meas/model_study.tcl report` (`make model-results`) fro
 
 | Corner | SFDR | Largest spur | Status | Command |
 |---|---|---|---|---|
-| tt | 75.63 dB | bin 1723 | ok | `tclsh meas/model_study.tcl spectrum tt build/model/tatsu_char_tt.txt build/model/results/spectrum-tt.txt doc/model_spectrum_tt.png` |
+| tt | 75.63 dB | bin 1723 | ok | `tclsh meas/model_study.tcl spectrum tt build/model/tatsu_char_tt.txt build/model/results/spectrum-tt.txt build/model/results/spectrum-tt.png` |
 
 ## SFDR against input frequency and amplitude
 
 256 held samples per point. The amplitude is in dB below the 0.8 Vppd full scale.
+
+### ss
+
+`tclsh meas/model_study.tcl sweep ss build/model/tatsu_char_ss.txt build/model/results/sweep-ss.txt`, status ok.
+
+| fin / fclk | Amplitude (dBFS) | SFDR (dB) | Largest spur (bin) |
+|---|---|---|---|
+| 0.0117 | 0.0 | 89.52 | 15 |
+| 0.0586 | 0.0 | 79.47 | 45 |
+| 0.1211 | 0.0 | 75.97 | 93 |
+| 0.2461 | 0.0 | 75.05 | 67 |
+| 0.3711 | 0.0 | 74.71 | 29 |
+| 0.4961 | 0.0 | 75.17 | 125 |
+| 0.0117 | -6.0 | 92.98 | 15 |
+| 0.0586 | -6.0 | 85.78 | 45 |
+| 0.1211 | -6.0 | 81.53 | 93 |
+| 0.2461 | -6.0 | 81.31 | 67 |
+| 0.3711 | -6.0 | 74.69 | 29 |
+| 0.4961 | -6.0 | 73.34 | 125 |
+| 0.0117 | -20.0 | 97.44 | 9 |
+| 0.0586 | -20.0 | 96.79 | 45 |
+| 0.1211 | -20.0 | 95.10 | 93 |
+| 0.2461 | -20.0 | 90.75 | 67 |
+| 0.3711 | -20.0 | 90.26 | 29 |
+| 0.4961 | -20.0 | 92.39 | 125 |
 
 ### tt
 
