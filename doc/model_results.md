@@ -14,6 +14,31 @@ This file is written by `meas/model_study.tcl report` (`make model-results`) fro
 
 256 held samples per point. The amplitude is in dB below the 0.8 Vppd full scale.
 
+### ff
+
+`tclsh meas/model_study.tcl sweep ff build/model/tatsu_char_ff.txt build/model/results/sweep-ff.txt`, status ok.
+
+| fin / fclk | Amplitude (dBFS) | SFDR (dB) | Largest spur (bin) |
+|---|---|---|---|
+| 0.0117 | 0.0 | 63.06 | 9 |
+| 0.0586 | 0.0 | 64.20 | 45 |
+| 0.1211 | 0.0 | 66.62 | 93 |
+| 0.2461 | 0.0 | 62.38 | 67 |
+| 0.3711 | 0.0 | 62.94 | 29 |
+| 0.4961 | 0.0 | 67.65 | 125 |
+| 0.0117 | -6.0 | 79.85 | 9 |
+| 0.0586 | -6.0 | 82.24 | 45 |
+| 0.1211 | -6.0 | 89.08 | 62 |
+| 0.2461 | -6.0 | 75.52 | 67 |
+| 0.3711 | -6.0 | 74.68 | 29 |
+| 0.4961 | -6.0 | 80.17 | 125 |
+| 0.0117 | -20.0 | 80.61 | 6 |
+| 0.0586 | -20.0 | 81.43 | 30 |
+| 0.1211 | -20.0 | 84.38 | 62 |
+| 0.2461 | -20.0 | 93.32 | 67 |
+| 0.3711 | -20.0 | 81.92 | 66 |
+| 0.4961 | -20.0 | 78.64 | 2 |
+
 ### ss
 
 `tclsh meas/model_study.tcl sweep ss build/model/tatsu_char_ss.txt build/model/results/sweep-ss.txt`, status ok.
