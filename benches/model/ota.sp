@@ -81,15 +81,21 @@ foreach vod -0.5 -0.45 -0.4 -0.35 -0.3 -0.25 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.
   echo "$vod $&gain" >> gain.txt
 end
 
-* slew on a 0.4 V differential step across the hold capacitors
+* slew on a 0.4 V differential step across the hold capacitors, from 20 to
+* 80 % of the output's move, because deriv() fails on the uneven steps of a
+* slewing output
 alter vvod dc=0
 alterparam stepv=0.2
 reset
 tran 0.5n 1.5u 0.9u 1n
 let vout = v(outp) - v(outn)
-let slope = abs(deriv(vout))
-meas tran slew_max max slope from=1.003u to=1.2u
-let slew_v_per_s = slew_max
+meas tran vstart find vout at=0.999u
+meas tran vend find vout at=1.4u
+let v20 = vstart + 0.2*(vend - vstart)
+let v80 = vstart + 0.8*(vend - vstart)
+meas tran t20 when vout=$&v20 cross=1 from=1u
+meas tran t80 when vout=$&v80 cross=1 from=1u
+let slew_v_per_s = abs(0.6*(vend - vstart)/(t80 - t20))
 print slew_v_per_s
 .endc
 .end

@@ -58,6 +58,10 @@ The row model_sfdr is the project's own. The others are the specification's, and
 
 ## Curves
 
+The spectrum of the sfdr bench's 64 held samples of a 0.8 Vppd tone at 31/64 fclk at tt has its largest spur at the fifth harmonic (`make sfdr CORNER=tt`, extracted core, @SPECTRUM_RUN@):
+
+![Spectrum of 64 held samples at tt](sfdr_tt.png)
+
 The held error against DC differential input is below 1 mV at tt and 2 mV at ff, and flat within 0.2 mV at ss, where the OTA has the most gain (held bench at 19 inputs per corner, `make held-error-plot`, extracted core):
 
 ![Held error against DC input](held_error.png)
@@ -66,11 +70,11 @@ The boosted level of the switch gates rises by 60 to 70 mV from 1.1 to 1.4 V, wi
 
 ![Boosted gate level against supply](gate_level.png)
 
-The on-resistance of S1 at the boosted gate level rises with the input, and this rise makes the track phase's small distortion. The curves are the model's characterisation at each corner (the devices of S1 from the extracted netlist, their gate at the level that the whole circuit reaches, `make ron-plot`):
+The on-resistance of S1 at the boosted gate level rises with the input, and this rise makes the track phase's small distortion. The curves are the model's characterisation at each corner (the devices of S1 from the extracted netlist, their gate at the level that the whole circuit reaches, from the files of the same `make model-sweep`, drawn by `make ron-plot`):
 
 ![On-resistance of S1 against input](ron_s1.png)
 
-The SFDR against input frequency of a full-scale tone comes from the real-number model, not from the transistors (`make model-sweep`, 256 held samples a point, doc/model_results.md):
+The SFDR against input frequency of a full-scale tone comes from the real-number model, not from the transistors (`make model-sweep` on the design of commit 6e45d31, 256 held samples a point, every point in doc/model_results.md). The model reads 62.3 dB at ff near fclk/4, where the held error's static curve is steepest, and at least 67.5 dB at tt and 74.7 dB at ss. Against the transistors at 31/64 fclk it is about 3 dB pessimistic at ff and 6 dB optimistic at ss (Performance above, Real-number model below), so these curves show the trend with frequency, not a guaranteed figure:
 
 ![SFDR against input frequency, real-number model](model_sfdr_fin.png)
 
@@ -84,7 +88,7 @@ model/tatsu_model.sv models the whole IP for simulations of the column ADC that 
 | RSOURCE | 100.0 | resistance of the source on each input pin, ohm |
 | TICK | 5.0 | longest integration step while the inputs stand still, ns |
 
-The inputs are taken as moving linearly between their changes, so a testbench should update them at least every nanosecond for a tone near Nyquist (model/tatsu_record_tb.sv uses 1 ns). The model stops with a message on a characterisation file that is missing, garbled or has a hole, and at a supply 5 mV or more away from the one it was characterised at. It counts the look-ups that fall outside its tables and prints the count at the end. A characterisation file is written at a corner by the model_sfdr bench, for example by `make build/model/tatsu_char_tt.txt`. The main figures of the files of the model targets are:
+The inputs are taken as moving linearly between their changes, so a testbench should update them at least every nanosecond for a tone near Nyquist (model/tatsu_record_tb.sv uses 1 ns). The model stops with a message on a characterisation file that is missing, garbled or has a hole, and at a supply 5 mV or more away from the one it was characterised at. It counts the look-ups that fall outside its tables and prints the count at the end. A characterisation file is written at a corner by the model_sfdr bench, for example by `make build/model/tatsu_char_tt.txt`. The main figures of the files that `make model-sweep` wrote on the design of commit 6e45d31 (extracted core) are:
 
 | Figure | tt, 1.2 V, 27 C | ss, 1.1 V, 0 C | ff, 1.4 V, 70 C |
 |---|---|---|---|
@@ -107,7 +111,3 @@ On the sfdr bench's record the model reads within the 3 dB of model_agreement at
 ![Layout of the drawn core](core_layout.png)
 
 The core is drawn by layout/tatsu_core.tcl and checked by signoff/tatsu_core.toml (DRC, LVS and capacitance extraction). The drivers stand at the left edge, the switch column beside the hold-capacitor array, and the top plates leave the array through a shielded metal4 channel to TOPP and TOPN on its right edge. Its ports are labelled on metal inside the cell (INP and OUTP at the top of the switch column, INN and OUTN at its bottom, VX at its left side, the clock phases at the drivers' left edge, VDD and RAIL on metal3 straps at the left edge, VSS on the metal1 strap under the cell).
-
-## Spectrum
-
-![Spectrum of 64 held samples of a 0.8 Vppd tone at 31/64 fclk, tt, extracted core, CI run of commit 07c01df](sfdr_tt.png)
