@@ -55,7 +55,7 @@ proc table_text {config values_path run} {
         dict lappend values $row [list $where $value]
     }
 
-    set text "The figures come from the whole circuit, with the extracted core and the other cells as schematics, in $run. Min and max are taken over every corner and every point of the row (supply, input or seed), and typ is the worst figure at tt. A row whose figure is not met is marked so and listed in signoff/pending.\n\n"
+    set text "The figures come from $run, from the whole circuit with the extracted core and the other cells as schematics, or from the real-number model characterised there where the source says so. Min and max are taken over every corner and every point of the row (supply, input or seed), and typ is the worst figure at tt. A row whose figure is not met is marked so and listed in signoff/pending.\n\n"
     append text "| Row | Limit | Min | Typ (tt) | Max | Unit | Source |\n|---|---|---|---|---|---|---|\n"
     foreach table $tables {
         lassign $table kind fields

@@ -48,7 +48,7 @@ The leaf cells are xschem schematics in cells/, netlisted by the build. The top 
 | tatsu_cmfb | switched-capacitor CMFB, 0.2 pF sense and 0.4 pF refresh capacitors, refreshed in track and placed across the sense capacitors in hold |
 | tatsu_bias | IBIAS mirrors, VX from a replica of the input pair, VOCM as a resistor divider of an nfet_01v8_lvt diode near its zero temperature coefficient, VCMB from a replica |
 
-The design notes in doc/notes/ record each failure met on the way, with its cause and fix. The review of the plan, with the comparison of the first and the present driver, is kept in doc/design_review.rst, the operating conditions and timing in doc/datasheet.md, and the runs at the crossed corners in doc/crossed_corners.md.
+The design notes in doc/notes/ record each failure met on the way, with its cause and fix. The review of the plan, with the comparison of the first and the present driver, is kept in doc/design_review.rst, the IP's datasheet (ports, operating conditions, timing, every row over the corners, its curves and the model's use) in [doc/datasheet.md](doc/datasheet.md), and the runs at the crossed corners in doc/crossed_corners.md.
 
 ## Layout
 
@@ -74,7 +74,7 @@ Each top plate of the array sees about 11 fF of routing beside its 17.7 fF to VS
 
 ## Results
 
-Every figure below comes from the whole circuit with the extracted core (tatsu_core from its drawn layout, capacitance only) and every other cell from its schematic (junction areas and estimated wire loads), from the whole `signoff run signoff/tatsu.toml` of a clean-clone `bash .ci/run` on the design as of commit 07c01df. The corners are tt (1.2 V, 27 C), ss (1.1 V, 0 C, high resistance and capacitance) and ff (1.4 V, 70 C, low resistance and capacitance). The worst value sets the result.
+Every figure below comes from the whole circuit with the extracted core (tatsu_core from its drawn layout, capacitance only) and every other cell from its schematic (junction areas and estimated wire loads), from the whole `signoff run signoff/tatsu.toml` of a clean-clone `bash .ci/run` of commit b8fed47. Every transistor figure equals that of the CI run of commit 07c01df, before the model was added. The corners are tt (1.2 V, 27 C), ss (1.1 V, 0 C, high resistance and capacitance) and ff (1.4 V, 70 C, low resistance and capacitance). The worst value sets the result. The rows model_agreement and model_sfdr come from the real-number model, characterised in the same run from the same netlists, and model_agreement compares it with the transistors.
 
 | Row | Limit | Worst | Where | Other corners | Status |
 |---|---|---|---|---|---|
@@ -90,7 +90,7 @@ Every figure below comes from the whole circuit with the extracted core (tatsu_c
 | noise at 70 C, an estimate from .noise and kT/C analysis | at most 150 uVrms | 169.7 uVrms | ff | 155.9 (tt), 144.2 (ss) | not met |
 | overstress, any terminal pair of a device at 1.4 V | at most 1.95 V | 1.853 V | ff | 1.836 (tt), 1.836 (ss) | met |
 | startup after a 1 us ramp | at most 10 cycles | 1 cycle | every corner | | met |
-| model_agreement | at most 3 dB | | | | no model yet |
+| model_agreement, SFDR of the real-number model against the transistors on the sfdr record | at most 3 dB | 5.95 dB | ss (model 75.1, transistors 69.1 dB) | 0.30 (tt), 3.21 (ff) | not met, pending after three attempts |
 | logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | as locked | | | | no self-test logic yet |
 
 On the schematic of commit 56bd096, before the core was drawn, SFDR was 73.9, 73.3 and 70.0 dB at tt, ss and ff, the supply current 363 uA and the worst mismatch error 3.37 mV. The extracted core came with three changes to the drivers and the rail (R23, R24 and doc/notes/layout-driver-delay-wiring.md), so these runs do not separate the wiring from the changes. SFDR fell by 4.2 dB at ss and rose at tt and ff, and the rail's larger feed costs 10 uA.
@@ -105,7 +105,7 @@ The mismatch row holds with about 0.44 mV to spare. Over 100 seeds at ss, 1.1 V,
 
 The sigma misses the 1.05 mV of the offset budget. The 121 um2 input pair alone gives about 1.0 mV at the output, and a sweep of the pair area from 121 to 250 um2 left the output sigma flat within 2 % while the noise rose (doc/notes/ota-pair-area-sweep.md).
 
-The project adds rows of its own for the cases of doc/design_review.rst, from the bootdrv bench (the clock generator and rail driving the core), the bootdrv_long bench (1024 idle clock cycles before a normal one), the kick bench and the held bench. The same CI run gives, on the extracted core:
+The project adds rows of its own for the cases of doc/design_review.rst, from the bootdrv bench (the clock generator and rail driving the core), the bootdrv_long bench (1024 idle clock cycles before a normal one), the kick bench and the held bench, and one for the model fault from the model_sfdr bench. The same CI run gives, on the extracted core:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -119,8 +119,9 @@ The project adds rows of its own for the cases of doc/design_review.rst, from th
 | review_kick, +0.4 V after four holds at -0.4 V | at most 4 mV | 3.55 mV | ff | met, with little margin |
 | review_output_cm, held output common mode | 0.50 to 0.60 V | 0.531 V | ff | met |
 | review_cm_error, held output common mode against VOCM | at most 20 mV | 6.8 mV | ff | met |
+| model_sfdr, SFDR of the real-number model on the sfdr record (model_sfdr bench) | at least 58 dB | 67.6 dB | ff | met (75.6 at tt, 75.1 at ss) |
 
-signoff/tatsu_core.toml adds one row on the core alone, from the core bench (the clock generator and the rail as schematics driving the extracted core, third cycle): core_gate_level, the lowest level of G1, G1E and G2 after their edges, at least 1.66 V at every corner. Its `signoff run` in the same CI run gives 1.680 V at ss, 1.696 V at tt and 1.750 V at ff, with a highest level of 1.862 V at ff (core_gate_ceiling, at most 1.90 V), and ends in SIGNOFF PASS with DRC, LVS and the planted layout fault, which routes the bottom plates over the via stacks of S2 and must fail LVS. The circuit fault of tatsu.toml takes the top plates to the OTA inputs uncrossed and must fail function_tt. Both were caught in that run.
+signoff/tatsu_core.toml adds one row on the core alone, from the core bench (the clock generator and the rail as schematics driving the extracted core, third cycle): core_gate_level, the lowest level of G1, G1E and G2 after their edges, at least 1.66 V at every corner. Its `signoff run` in the same CI run gives 1.680 V at ss, 1.696 V at tt and 1.750 V at ff, with a highest level of 1.862 V at ff (core_gate_ceiling, at most 1.90 V), and ends in SIGNOFF PASS with DRC, LVS and the planted layout fault, which routes the bottom plates over the via stacks of S2 and must fail LVS. The circuit faults of tatsu.toml take the top plates to the OTA inputs uncrossed, which must fail function_tt, and draw the OTA's neutralising capacitors uncrossed, which must take the model's SFDR below the model_sfdr row. All three faults were caught in that run.
 
 The gate-drive window of the drivers is run at its five points by `make driver-window`. The crossed corners (`make crossed`, 39 runs on the extracted core, listed with their commands in doc/crossed_corners.md) meet every limit but three. Noise is 169.7 to 170.2 uVrms at ff, 1.1 V and at both low-capacitance crossings. At ss with low resistance and capacitance, 1.1 V the lowest boosted level is 1.649 V against the 1.66 V floor, while the highest, at ff with high resistance and capacitance, 1.4 V, is 1.893 V against 1.90 V, so the level spreads over 244 mV against a 240 mV window. On the schematic it was 174 mV. The extracted wiring lowered the floor by 43 mV and the rail's larger feed raised the ceiling by 27 mV, and most of the spread is the rail rising with the supply (doc/notes/layout-crossed-window.md). The same crossing gives 15.9 ns of non-overlap against the plan's 15 ns budget. Both stay in signoff/pending. The thinnest margin among the rows met there is pm_cmfb at 55.6 deg at the same crossing. The driver's figures against the first driver's are compared in doc/design_review.rst, on the schematic.
 
@@ -184,4 +185,4 @@ which uses signoff/crossed/tatsu_crossed.toml and writes doc/crossed_corners.md 
 
 ## Simulation cost
 
-The first full transient of the whole circuit (the sfdr bench at tt on the schematic, 77 clock cycles, one thread) took 191 s with the machine lightly loaded and 222 s with every core busy, so a simulated clock cycle costs 2.5 to 2.9 s. The same deck with the extracted core, as a full `signoff run` on commit f1e7215 wrote it (its core differs from the present one only in two delay devices of each driver), took 253 s with every core busy and 219 s of CPU time in ngspice (one thread), so a simulated cycle costs 2.8 to 3.3 s on the extracted netlist. The bootdrv bench (4 us at a 50 ps step) takes about 2.5 minutes a run, and the bootdrv_long bench 6 to 13 s, because its step is bounded at 0.5 us through the idle cycles. The mismatch row's 90 runs of the held bench (5 cycles each) are the largest item. The clean-clone `bash .ci/run` of commit 07c01df, with an empty HOME, took 16 minutes 26 s on 8 cores and 101 minutes of user CPU time. signoff reports 763 s for the spec check of tatsu.toml and 82 s for its planted fault, and 119 s for the core bench of tatsu_core.toml, 15 s for its DRC and 8 s for its layout fault. At 101 minutes of CPU time, 2 cores would need about 51 minutes, against the 30 minutes on 8 cores and 100 minutes on 2 cores allowed.
+The first full transient of the whole circuit (the sfdr bench at tt on the schematic, 77 clock cycles, one thread) took 191 s with the machine lightly loaded and 222 s with every core busy, so a simulated clock cycle costs 2.5 to 2.9 s. The same deck with the extracted core, as a full `signoff run` on commit f1e7215 wrote it (its core differs from the present one only in two delay devices of each driver), took 253 s with every core busy and 219 s of CPU time in ngspice (one thread), so a simulated cycle costs 2.8 to 3.3 s on the extracted netlist. The bootdrv bench (4 us at a 50 ps step) takes about 2.5 minutes a run, and the bootdrv_long bench 6 to 13 s, because its step is bounded at 0.5 us through the idle cycles. The mismatch row's 90 runs of the held bench (5 cycles each) are the largest item. The clean-clone `bash .ci/run` of commit b8fed47, with an empty HOME, took 25 minutes 27 s on 8 cores and 146 minutes of user CPU time. signoff reports 1118 s for the spec check of tatsu.toml and 255 s for its two planted faults, and 120 s for the core bench of tatsu_core.toml, 13 s for its DRC and 9 s for its layout fault. The model benches added about 9 minutes to the run against the 16 minutes 26 s of commit 07c01df: the model bench simulates 54 cycles of the pedestal sequence and the 77 cycles of the sfdr record at each corner, and the model_sfdr bench and the model fault the 54 cycles again. At 146 minutes of CPU time, 2 cores would need about 73 minutes, against the 30 minutes on 8 cores and 100 minutes on 2 cores allowed.

@@ -1,6 +1,6 @@
 # Tatsu datasheet
 
-Tatsu is a fully differential bottom-plate track-and-hold with flip-around hold for a 10-bit column ADC, on SKY130. Its sampling switches are low-threshold NMOS devices whose gates are lifted above VDD by differential bootstrapped inverters fed from an internal clamped rail, so it samples a 0.8 Vppd input around 0.55 V from a supply as low as 1.1 V. The switches, drivers and hold capacitors form a drawn core of 165.5 by 62.0 um, and every figure here comes from its extracted layout with the other cells as schematics. The measured figures of every row of the specification are in the README, and this sheet gives the operating conditions and the interface that those figures assume.
+Tatsu is a fully differential bottom-plate track-and-hold with flip-around hold for a 10-bit column ADC, on SKY130. Its sampling switches are low-threshold NMOS devices whose gates are lifted above VDD by differential bootstrapped inverters fed from an internal clamped rail, so it samples a 0.8 Vppd input around 0.55 V from a supply as low as 1.1 V. The switches, drivers and hold capacitors form a drawn core of 165.5 by 62.0 um, and every transistor figure here comes from its extracted layout with the other cells as schematics. A real-number model of the whole IP, characterised from the same netlists at each corner, serves long simulations of the column ADC, and the figures that come from it are marked as the model's.
 
 ## Ports
 
@@ -29,7 +29,7 @@ In track (CLK high) the outputs are shorted together at the output common mode. 
 
 ## Timing
 
-The clock generator derives the phases from CLK. All times are at the switch gates, after the drivers, from the bootdrv bench of the clean-clone CI run of commit 07c01df (`signoff run signoff/tatsu.toml`, extracted core).
+The clock generator derives the phases from CLK. All times are at the switch gates, after the drivers, from the bootdrv bench of the clean-clone CI runs of commits 07c01df and b8fed47, which gave the same figures (`signoff run signoff/tatsu.toml`, extracted core).
 
 | Quantity | Budget | tt, 1.2 V, 27 C | ss, 1.1 V, 0 C | ff, 1.4 V, 70 C |
 |---|---|---|---|---|
@@ -47,18 +47,51 @@ The non-overlap at ss is 3.6 ns over the plan's budget, because the drawn wiring
 
 ## Supply current
 
-The whole circuit draws 373 uA at tt, 1.2 V, 27 C with a full-scale tone (supply bench of the same CI run). The clock generator, the three drivers and their rail take 78 uA of it in the bootdrv bench at tt, of which the rail's shunt clamp and its reference take 70 uA, so the OTA, the CMFB and the bias take about 295 uA.
+The whole circuit draws 373 uA at tt, 1.2 V, 27 C with a full-scale tone (supply bench of the same CI runs). The clock generator, the three drivers and their rail take 78 uA of it in the bootdrv bench at tt, of which the rail's shunt clamp and its reference take 70 uA, so the OTA, the CMFB and the bias take about 295 uA.
 
 ## Performance
 
 <!-- performance table, written by meas/datasheet_rows.tcl -->
+The figures come from the clean-clone CI run of commit b8fed47 (`signoff run signoff/tatsu.toml` inside `bash .ci/run`), from the whole circuit with the extracted core and the other cells as schematics, or from the real-number model characterised there where the source says so. Min and max are taken over every corner and every point of the row (supply, input or seed), and typ is the worst figure at tt. A row whose figure is not met is marked so and listed in signoff/pending.
+
+| Row | Limit | Min | Typ (tt) | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| function_tt | at most 4 | 1.374 | 1.374 | 1.374 | mV | extracted core |
+| function | at most 4 | 0.7149 | 1.374 | 2.292 | mV | extracted core |
+| sfdr | at least 58 | 69.12 | 75.35 | 75.35 | dB | extracted core |
+| sfdr_stretch | at least 66 | 75.35 | 75.35 | 75.35 | dB | extracted core, stretch goal |
+| supply_current | at most 400 | 372.6 | 372.6 | 372.6 | uA | extracted core |
+| held_error | at most 4 | 0.003349 | 0.9488 | 1.869 | mV | extracted core |
+| held_error_mismatch | at most 4 | 0.0032 |  | 3.565 | mV | extracted core |
+| pm_ota | at least 55 | 65.91 | 67.21 | 68.35 | deg | extracted core |
+| pm_cmfb | at least 55 | 58.9 | 58.9 | 62.22 | deg | extracted core |
+| noise | at most 150 | 144.2 | 155.9 | 169.7 | uVrms | extracted core, estimate from .noise and kT/C, not met |
+| overstress | at most 1.95 | 1.836 | 1.836 | 1.853 | V | extracted core |
+| startup | at most 10 | 1 | 1 | 1 | cycles | extracted core |
+| model_agreement | at most 3 | 0.296 | 0.296 | 5.953 | dB | model against the extracted core, not met |
+| logic_bench | at most 0 | | | | count | no figure in this run |
+| logic_reset | at most 0 | | | | count | no figure in this run |
+| flow_violations | at most 0 | | | | count | no figure in this run |
+| flow_setup_slack | at least 0 | | | | ns | no figure in this run |
+| flow_hold_slack | at least 0 | | | | ns | no figure in this run |
+| review_gate_level_ss | at least 1.66 | 1.682 |  | 1.74 | V | extracted core |
+| review_gate_level_ff | at least 1.56 | 1.679 |  | 1.75 | V | extracted core |
+| review_gate_ceiling | at most 1.90 | 1.836 | 1.836 | 1.862 | V | extracted core |
+| review_gate_droop | at most 10 | 2.702 | 2.774 | 2.878 | mV | extracted core |
+| review_idle_level_ss | at least 1.66 | 1.694 |  | 1.694 | V | extracted core |
+| review_idle_level_ff | at least 1.56 | 1.69 |  | 1.757 | V | extracted core |
+| review_idle_ceiling | at most 1.90 | 1.829 |  | 1.859 | V | extracted core |
+| review_kick | at most 4 | 0.994 | 2.367 | 3.548 | mV | extracted core |
+| review_output_cm | at least 0.50, at most 0.60 | 0.531 | 0.5439 | 0.5541 | V | extracted core |
+| review_cm_error | at most 20 | 0.2728 | 0.2787 | 6.847 | mV | extracted core |
+| model_sfdr | at least 58 | 67.56 | 75.65 | 75.65 | dB | model |
 <!-- end of the performance table -->
 
 The row model_sfdr is the project's own. The others are the specification's, and the review rows of the project (review_*) check the cases of doc/design_review.rst.
 
 ## Curves
 
-The spectrum of the sfdr bench's 64 held samples of a 0.8 Vppd tone at 31/64 fclk at tt has its largest spur at the fifth harmonic (`make sfdr CORNER=tt`, extracted core, @SPECTRUM_RUN@):
+The spectrum of the sfdr bench's 64 held samples of a 0.8 Vppd tone at 31/64 fclk at tt has its largest spur at the fifth harmonic (`make sfdr CORNER=tt`, extracted core, CI run of commit b8fed47):
 
 ![Spectrum of 64 held samples at tt](sfdr_tt.png)
 
@@ -70,11 +103,11 @@ The boosted level of the switch gates rises by 60 to 70 mV from 1.1 to 1.4 V, wi
 
 ![Boosted gate level against supply](gate_level.png)
 
-The on-resistance of S1 at the boosted gate level rises with the input, and this rise makes the track phase's small distortion. The curves are the model's characterisation at each corner (the devices of S1 from the extracted netlist, their gate at the level that the whole circuit reaches, from the files of the same `make model-sweep`, drawn by `make ron-plot`):
+The on-resistance of S1 at the boosted gate level rises with the input, and this rise makes the track phase's small distortion. The curves are the model's characterisation at each corner (the devices of S1 from the extracted netlist, their gate at the level that the whole circuit reaches, from the characterisation files of the CI run of commit b8fed47, drawn by `make ron-plot` with their paths):
 
 ![On-resistance of S1 against input](ron_s1.png)
 
-The SFDR against input frequency of a full-scale tone comes from the real-number model, not from the transistors (`make model-sweep` on the design of commit 6e45d31, 256 held samples a point, every point in doc/model_results.md). The model reads 62.3 dB at ff near fclk/4, where the held error's static curve is steepest, and at least 67.5 dB at tt and 74.7 dB at ss. Against the transistors at 31/64 fclk it is about 3 dB pessimistic at ff and 6 dB optimistic at ss (Performance above, Real-number model below), so these curves show the trend with frequency, not a guaranteed figure:
+The SFDR against input frequency of a full-scale tone comes from the real-number model, not from the transistors (`make model-sweep` on the design of commit 6e45d31, whose circuits and model are those of b8fed47, 256 held samples a point, every point in doc/model_results.md). The OTA's slew there was still read from the largest derivative, 2 to 5 % higher than now, which does not change the settled held value. The model reads 62.3 dB at ff near fclk/4, where the held error's static curve is steepest, and at least 67.5 dB at tt and 74.7 dB at ss. Against the transistors at 31/64 fclk it is about 3 dB pessimistic at ff and 6 dB optimistic at ss (Performance above, Real-number model below), so these curves show the trend with frequency, not a guaranteed figure:
 
 ![SFDR against input frequency, real-number model](model_sfdr_fin.png)
 
@@ -88,7 +121,7 @@ model/tatsu_model.sv models the whole IP for simulations of the column ADC that 
 | RSOURCE | 100.0 | resistance of the source on each input pin, ohm |
 | TICK | 5.0 | longest integration step while the inputs stand still, ns |
 
-The inputs are taken as moving linearly between their changes, so a testbench should update them at least every nanosecond for a tone near Nyquist (model/tatsu_record_tb.sv uses 1 ns). The model stops with a message on a characterisation file that is missing, garbled or has a hole, and at a supply 5 mV or more away from the one it was characterised at. It counts the look-ups that fall outside its tables and prints the count at the end. A characterisation file is written at a corner by the model_sfdr bench, for example by `make build/model/tatsu_char_tt.txt`. The main figures of the files that `make model-sweep` wrote on the design of commit 6e45d31 (extracted core) are:
+The inputs are taken as moving linearly between their changes, so a testbench should update them at least every nanosecond for a tone near Nyquist (model/tatsu_record_tb.sv uses 1 ns). The model stops with a message on a characterisation file that is missing, garbled or has a hole, and at a supply 5 mV or more away from the one it was characterised at. It counts the look-ups that fall outside its tables and prints the count at the end. A characterisation file is written at a corner by the model_sfdr bench, for example by `make build/model/tatsu_char_tt.txt`. The main figures of the files that the model_sfdr bench wrote in the clean-clone CI run of commit b8fed47 (extracted core) are:
 
 | Figure | tt, 1.2 V, 27 C | ss, 1.1 V, 0 C | ff, 1.4 V, 70 C |
 |---|---|---|---|
@@ -98,7 +131,7 @@ The inputs are taken as moving linearly between their changes, so a testbench sh
 | OTA open-loop gain at 0 and 0.4 V of output | 4513 and 4241 | 4367 and 3959 | 4476 and 4229 |
 | hold feedback factor beta | 0.598 | 0.628 | 0.566 |
 | unity-gain frequency of the hold loop | 7.93 MHz | 7.51 MHz | 8.24 MHz |
-| slew rate on a 0.4 V step | 6.7 V/us | 6.2 V/us | 8.2 V/us |
+| slew rate on a 0.4 V step, 20 to 80 % | 6.6 V/us | 5.9 V/us | 8.0 V/us |
 | G1E falls after CLK falls (the sample) | 2.6 ns | 5.9 ns | 1.2 ns |
 | G2 rises after CLK falls (the hold) | 15.7 ns | 35.1 ns | 8.1 ns |
 | G1 rises after CLK rises (the track) | 15.3 ns | 34.3 ns | 7.8 ns |
