@@ -49,17 +49,17 @@ module tatsu_model #(
     // scalars of the characterisation file
     real vdd_char, c_track, beta, slew, f_loop, t_sample, t_hold, t_track, vocm;
 
-    // tables: on-resistance of S1 against its input level, open-loop gain
-    // against differential output, pedestal against the differential sample
+    // tables: on-resistance of S1 against its input level, and the OTA's
+    // open-loop gain against its differential output with e(v) at its points
     localparam int RON = 0, GAIN = 1;
     real tx[2][MAXPOINTS], ty[2][MAXPOINTS];
     int tn[2];
+    real e_at[MAXPOINTS];
 
     // grid of the pedestal against the sample (x) and the previous held output (y)
     localparam int GRIDMAX = 16;
     real px[GRIDMAX], py[GRIDMAX], pz[GRIDMAX][GRIDMAX];
     int pnx, pny;
-    real e_at[MAXPOINTS];  // e(v) at each gain point
 
     // a scalar that the file has not set yet
     localparam real UNSET = -1.0e31;
