@@ -95,11 +95,11 @@ The spectrum of the sfdr bench's 64 held samples of a 0.8 Vppd tone at 31/64 fcl
 
 ![Spectrum of 64 held samples at tt](sfdr_tt.png)
 
-The held error against DC differential input is below 1 mV at tt and 2 mV at ff, and flat within 0.2 mV at ss, where the OTA has the most gain (held bench at 19 inputs per corner, `make held-error-plot`, extracted core):
+The held error against DC differential input is below 1 mV at tt and 2 mV at ff, and flat within 0.2 mV at ss (held bench at 19 inputs per corner, `make held-error-plot` on the design of commit 3b370d5, whose circuits are those of b8fed47, extracted core). Its S shape lies in the pedestal, not in the OTA's gain, which falls by only 6 to 9 % over the output swing:
 
 ![Held error against DC input](held_error.png)
 
-The boosted level of the switch gates rises by 60 to 70 mV from 1.1 to 1.4 V, with the rail, and stays inside the window at every corner (bootdrv bench at four supplies per corner, `make gate-level-plot`, extracted core):
+The boosted level of the switch gates rises by 60 to 70 mV from 1.1 to 1.4 V, with the rail, and stays inside the window at every corner (bootdrv bench at four supplies per corner, `make gate-level-plot` on the design of commit 3b370d5, extracted core):
 
 ![Boosted gate level against supply](gate_level.png)
 
