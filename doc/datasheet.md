@@ -95,7 +95,7 @@ The spectrum of the sfdr bench's 64 held samples of a 0.8 Vppd tone at 31/64 fcl
 
 ![Spectrum of 64 held samples at tt](sfdr_tt.png)
 
-The held error against DC differential input is below 1 mV at tt and 2 mV at ff, and flat within 0.2 mV at ss (held bench at 19 inputs per corner, `make held-error-plot` on the design of commit 3b370d5, whose circuits are those of b8fed47, extracted core). Its S shape lies in the pedestal, not in the OTA's gain, which falls by only 6 to 9 % over the output swing:
+The held error against DC differential input is below 1 mV at tt and 2 mV at ff, and flat within 0.2 mV at ss (held bench at 19 inputs per corner, `make held-error-plot` on the design of commit 3b370d5, whose circuits are those of b8fed47, extracted core). Its S shape lies in the pedestal, not in the OTA's gain, which falls by only 5 to 10 % out to 0.4 V of output:
 
 ![Held error against DC input](held_error.png)
 
