@@ -187,3 +187,23 @@ proc analyse_record {values bin} {
     }
     return [list $spectrum [expr {20.0 * log10($fundamental / $spur)}] $fundamental $spur_bin]
 }
+
+# the records of a spec/values.csv that signoff writes, as {row where value unit netlist}
+proc read_values_csv {path} {
+    package require csv
+    set lines [split [string trim [read_text $path]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path: not a table of values"
+    }
+    set records {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [csv::split $line]
+        if {[llength $fields] != 5 || [catch {parse_number [lindex $fields 2]} value]} {
+            error "$path:$number: garbled line '$line'"
+        }
+        lappend records [lreplace $fields 2 2 $value]
+    }
+    return $records
+}

@@ -1,5 +1,4 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-package require csv
 
 set blocks {
     bootdrv "clock generator and drivers"
@@ -68,20 +67,9 @@ proc read_table {folder} {
 
 # row names of spec/values.csv, each with the netlists its values came from
 proc read_values {folder} {
-    set path [file join $folder spec values.csv]
-    set lines [split [string trim [read_text $path]] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "$path: not a table of values"
-    }
     set netlists [dict create]
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [csv::split $line]
-        if {[llength $fields] != 5 || [catch {parse_number [lindex $fields 2]}]} {
-            error "$path:$number: garbled line '$line'"
-        }
-        dict lappend netlists [lindex $fields 0] [lindex $fields 4]
+    foreach record [read_values_csv [file join $folder spec values.csv]] {
+        dict lappend netlists [lindex $record 0] [lindex $record 4]
     }
     return $netlists
 }

@@ -5,7 +5,6 @@
 #
 # RUN names the run in the text, for example "the clean-clone CI run of commit 1234567".
 
-package require csv
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas common.tcl]
 source [file join $root meas plotting.tcl]
@@ -36,22 +35,9 @@ proc limit_words {fields} {
 
 proc table_text {config values_path run} {
     set tables [config_tables $config]
-    set lines [split [string trim [read_text $values_path]] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "$values_path: not a table of values"
-    }
     set values [dict create]
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [csv::split $line]
-        if {[llength $fields] != 5} {
-            error "$values_path:$number: garbled line '$line'"
-        }
-        lassign $fields row where text unit
-        if {[catch {parse_number $text} value]} {
-            error "$values_path:$number: $value"
-        }
+    foreach record [read_values_csv $values_path] {
+        lassign $record row where value
         dict lappend values $row [list $where $value]
     }
 

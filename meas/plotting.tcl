@@ -1,5 +1,4 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-package require csv
 
 set plot_corners {tt ss ff}
 set plot_colours {tt #1f4e99 ss #b03a2e ff #2e7d32}
@@ -195,21 +194,13 @@ proc same_point {text corner setting value} {
 # rows of FOLDER/spec/values.csv, as {row point value}
 proc read_values {folder} {
     set path [file join $folder spec values.csv]
-    set lines [split [string trim [read_text $path]] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "$path: not a table of values"
-    }
     set records {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [csv::split $line]
-        if {[llength $fields] != 5 || [catch {
-            point_words [lindex $fields 1]
-            lappend records [list [lindex $fields 0] [lindex $fields 1] [parse_number [lindex $fields 2]]]
-        } message]} {
-            error "$path:$number: garbled line '$line'"
+    foreach record [read_values_csv $path] {
+        lassign $record row where value
+        if {[catch {point_words $where}]} {
+            error "$path: garbled point '$where' of $row"
         }
+        lappend records [list $row $where $value]
     }
     return $records
 }

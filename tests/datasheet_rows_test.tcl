@@ -56,7 +56,7 @@ test rows-garbled-value {a garbled value is refused} -body {
     set path [write_file [file join $work sheet2.md] $sheet]
     lassign [run_script tclsh $script [file join $work config.toml] [file join $work bad.csv] $path "a test run"] code out err
     list $code $err
-} -match glob -result {1 {datasheet_rows.tcl: *bad.csv:2: not a number: 'fast'}}
+} -match glob -result {1 {datasheet_rows.tcl: *bad.csv:2: garbled line 'sfdr,tt,fast,dB,schematic'}}
 
 file delete -force $work
 cleanupTests
