@@ -48,16 +48,8 @@ proc window_lines {floor_rows ceiling_rows} {
 }
 
 proc main {arguments} {
-    set usage "gate_level_plot.tcl config png tt=RUN ss=RUN ff=RUN"
-    if {[llength $arguments] < 2} {
-        error "usage: $usage"
-    }
-    set words [lassign $arguments config image]
-    check_image_name $image
-    set runs [corner_paths $words $::plot_corners]
-
-    set tables [config_tables $config]
-    set conditions [corner_conditions $tables]
+    lassign [plot_arguments $arguments "gate_level_plot.tcl config png tt=RUN ss=RUN ff=RUN"] \
+        image runs tables conditions
     set floor_rows [figure_rows $tables bootdrv.gate_high_min_v]
     set ceiling_rows [figure_rows $tables bootdrv.gate_high_max_v]
     set window [window_lines $floor_rows $ceiling_rows]

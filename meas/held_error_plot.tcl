@@ -37,16 +37,8 @@ proc limit_lines {rows} {
 }
 
 proc main {arguments} {
-    set usage "held_error_plot.tcl config png tt=RUN ss=RUN ff=RUN"
-    if {[llength $arguments] < 2} {
-        error "usage: $usage"
-    }
-    set words [lassign $arguments config image]
-    check_image_name $image
-    set runs [corner_paths $words $::plot_corners]
-
-    set tables [config_tables $config]
-    set conditions [corner_conditions $tables]
+    lassign [plot_arguments $arguments "held_error_plot.tcl config png tt=RUN ss=RUN ff=RUN"] \
+        image runs tables conditions
     set limits [limit_lines [figure_rows $tables held.error_mv]]
 
     set blocks {}

@@ -312,3 +312,16 @@ proc draw_png {image source commands} {
     }
     file rename -force $partial $image
 }
+
+# the arguments "config png tt=RUN ss=RUN ff=RUN" of a plot script, as
+# {image runs tables conditions}
+proc plot_arguments {arguments usage} {
+    if {[llength $arguments] < 2} {
+        error "usage: $usage"
+    }
+    set words [lassign $arguments config image]
+    check_image_name $image
+    set runs [corner_paths $words $::plot_corners]
+    set tables [config_tables $config]
+    return [list $image $runs $tables [corner_conditions $tables]]
+}
