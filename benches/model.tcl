@@ -23,11 +23,16 @@ cd $run_dir
 write_spiceinit $run_dir $root
 set netlist_text [read_text $netlist]
 
-proc template {name substitutions} {
-    set text [read_text [file join $::root benches model $name.sp]]
-    set text [string map [list ".include benches/" ".include $::root/benches/"] $text]
+# a project deck with signoff's header and netlist after its title line, its
+# includes made absolute and its @NAME@ fields filled
+proc deck_text {path {substitutions {}}} {
+    set text [string map [list ".include benches/" ".include $::root/benches/"] [read_text $path]]
     set lines [split $text \n]
     return "[lindex $lines 0]\n.include $::header\n.include $::netlist\n[string map $substitutions [join [lrange $lines 1 end] \n]]"
+}
+
+proc template {name substitutions} {
+    return [deck_text [file join $::root benches model $name.sp] $substitutions]
 }
 
 # pedestal: a de bruijn sequence of dc levels through the whole circuit
@@ -47,8 +52,7 @@ run_ngspice pedestal [template pedestal [list @SOURCES@ [level_sources $values $
 if {[catch {
     set rows [read_numbers pedestal.txt 4 "'cycle held cm gate'"]
     set timing [read_scalars timing.txt {t_sample_s t_hold_s t_track_s}]
-    set grid [pedestal_grid $levels [lrange $sequence 0 end] \
-        [lmap row $rows {lrange $row 0 1}] $first]
+    set grid [pedestal_grid $levels $sequence [lmap row $rows {lrange $row 0 1}] $first]
 } message]} {
     fail "pedestal: $message"
 }
@@ -159,10 +163,7 @@ if {$mode eq "model"} {
 }
 
 # the sfdr bench's record on the transistors, simulated here
-set sfdr_text [read_text [file join $root benches sfdr.sp]]
-set sfdr_lines [split [string map [list ".include benches/" ".include $root/benches/"] $sfdr_text] \n]
-set transistor_deck "[lindex $sfdr_lines 0]\n.include $header\n.include $netlist\n[join [lrange $sfdr_lines 1 end] \n]"
-run_ngspice sfdr $transistor_deck {}
+run_ngspice sfdr [deck_text [file join $root benches sfdr.sp]] {}
 lassign [analyse_record [read_record [file join $run_dir held_samples.txt] 64] 31] spectrum transistor_sfdr
 
 puts [format "model_sfdr_db = %.3f" $model_sfdr]

@@ -9,4 +9,4 @@ The OTA deck of the model's characterisation (benches/model/ota.sp) stopped twic
 
 ## Fix
 
-The truncation tolerance is left at its default, and the slew is the output's move from 20 to 80 % of the step over the time it takes, read with two `when` measures. At tt on the extracted core it reads 6.61 V/us, against 6.74 V/us from the largest derivative, and the model's SFDR is unchanged at 75.649 dB. The faulted copy now reads 53.5 dB at tt (`signoff sim signoff/tatsu.toml model_sfdr --corner tt` on a copy with the patch applied).
+The truncation tolerance is left at its default, and the slew is the output's move from 20 to 80 % of the step over the time it takes, read with two `when` measures. At tt on the extracted core it reads 6.61 V/us, against 6.74 V/us from the largest derivative, and the model's SFDR is unchanged at 75.649 dB (model_sfdr bench, `signoff sim signoff/tatsu.toml model_sfdr --corner tt`, and the same in the CI run of commit b8fed47). The faulted copy now reads 53.5 dB at tt (`signoff sim signoff/tatsu.toml model_sfdr --corner tt` on a copy with the patch applied).
