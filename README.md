@@ -185,4 +185,4 @@ which uses signoff/crossed/tatsu_crossed.toml and writes doc/crossed_corners.md 
 
 ## Simulation cost
 
-The first full transient of the whole circuit (the sfdr bench at tt on the schematic, 77 clock cycles, one thread) took 191 s with the machine lightly loaded and 222 s with every core busy, so a simulated clock cycle costs 2.5 to 2.9 s. The same deck with the extracted core, as a full `signoff run` on commit f1e7215 wrote it (its core differs from the present one only in two delay devices of each driver), took 253 s with every core busy and 219 s of CPU time in ngspice (one thread), so a simulated cycle costs 2.8 to 3.3 s on the extracted netlist. The bootdrv bench (4 us at a 50 ps step) takes about 2.5 minutes a run, and the bootdrv_long bench 6 to 13 s, because its step is bounded at 0.5 us through the idle cycles. The mismatch row's 90 runs of the held bench (5 cycles each) are the largest item. The clean-clone `bash .ci/run` of commit b8fed47, with an empty HOME, took 25 minutes 27 s on 8 cores and 146 minutes of user CPU time. signoff reports 1118 s for the spec check of tatsu.toml and 255 s for its two planted faults, and 120 s for the core bench of tatsu_core.toml, 13 s for its DRC and 9 s for its layout fault. The model benches added about 9 minutes to the run against the 16 minutes 26 s of commit 07c01df: the model bench simulates 54 cycles of the pedestal sequence and the 77 cycles of the sfdr record at each corner, and the model_sfdr bench and the model fault the 54 cycles again. At 146 minutes of CPU time, 2 cores would need about 73 minutes, against the 30 minutes on 8 cores and 100 minutes on 2 cores allowed.
+The first full transient of the whole circuit (the sfdr bench at tt on the schematic, 77 clock cycles, one thread) took 191 s with the machine lightly loaded and 222 s with every core busy, so a simulated clock cycle costs 2.5 to 2.9 s. The same deck with the extracted core, as a full `signoff run` on commit f1e7215 wrote it (its core differs from the present one only in two delay devices of each driver), took 253 s with every core busy and 219 s of CPU time in ngspice (one thread), so a simulated cycle costs 2.8 to 3.3 s on the extracted netlist. The bootdrv bench (4 us at a 50 ps step) takes about 2.5 minutes a run, and the bootdrv_long bench 6 to 13 s, because its step is bounded at 0.5 us through the idle cycles. The mismatch row's 90 runs of the held bench (5 cycles each) are the largest item. The clean-clone `bash .ci/run` of commit b8fed47, with an empty HOME, took 25 minutes 27 s on 8 cores and 146 minutes of user CPU time. signoff reports 1118 s for the spec check of tatsu.toml and 255 s for its two planted faults, and 120 s for the core bench of tatsu_core.toml, 13 s for its DRC and 9 s for its layout fault. The model benches added about 9 minutes to the run against the 16 minutes 26 s of commit 07c01df: the model bench simulates 54 cycles of the pedestal sequence and the 77 cycles of the sfdr record at each corner, and the model_sfdr bench and the model fault the 54 cycles again. The last clean-clone run, of commit 93984ed, which changed only the scripts' structure and the docs, gave every figure of that run again, in 29 minutes 27 s and 173 minutes of user CPU time, with 1327 s for the spec check and 319 s for the faults. The model benches leave CI within a few minutes of its 30-minute aim on 8 cores. At 146 to 173 minutes of CPU time, 2 cores would need 73 to 87 minutes, against the 100 minutes allowed on 2 cores.
