@@ -1,11 +1,14 @@
 bootdrv bench: clock generator driving the core, boosted gate levels and timing
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supply and clock
 vdd vdd 0 {vdd}
 vclk clock_source 0 pulse(0 {vdd} 10n 1n 1n 499n 1u)
 rclk clock_source clk 50
 
-xclk clk p1 p1b p1e p1eb p2 p2b vdd 0 tatsu_clkgen
+* hold tied low by the kit's tie cell
+xtie 0 0 vdd vdd tie_high hold sky130_fd_sc_hd__conb_1
+xclk clk hold p1 p1b p1e p1eb p2 p2b vdd 0 tatsu_clkgen
 
 * bias current into a copy of the ibias diode of tatsu_bias, which feeds the rail
 iibias vdd ibias {ibias}

@@ -1,4 +1,5 @@
 bootdrv_long bench: the three drivers with their switch loads, level after a 1024-cycle off phase
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supply and clock
 vdd vdd 0 {vdd}
@@ -11,7 +12,9 @@ vclk clock_source 0 pwl(0 0 10n 0 11n {vdd} 510n {vdd} 511n 0
 + 1028.01u 0 1028.011u {vdd} 1028.51u {vdd} 1028.511u 0)
 rclk clock_source clk 50
 
-xclk clk p1 p1b p1e p1eb p2 p2b vdd 0 tatsu_clkgen
+* hold tied low by the kit's tie cell
+xtie 0 0 vdd vdd tie_high hold sky130_fd_sc_hd__conb_1
+xclk clk hold p1 p1b p1e p1eb p2 p2b vdd 0 tatsu_clkgen
 
 * bias current into a copy of the ibias diode of tatsu_bias, which feeds the rail
 iibias vdd ibias {ibias}

@@ -1,11 +1,14 @@
 core bench: boosted gate levels of the drawn core, driven by the clock generator and the boost rail
 .include build/cells/tatsu_clkgen.spice
 .include build/cells/tatsu_boostrail.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vdd vdd 0 {vdd}
 vclk clock_source 0 pulse(0 {vdd} 10n 1n 1n 499n 1u)
 rclk clock_source clk 50
-xclk clk p1 p1b p1e p1eb p2 p2b vdd 0 tatsu_clkgen
+* hold tied low by the kit's tie cell
+xtie 0 0 vdd vdd tie_high hold sky130_fd_sc_hd__conb_1
+xclk clk hold p1 p1b p1e p1eb p2 p2b vdd 0 tatsu_clkgen
 
 * ibias diode as in tatsu_bias, feeding the rail
 iibias vdd ibias {ibias}

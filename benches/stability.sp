@@ -1,4 +1,5 @@
 tatsu stability: loop gains of the ota and cmfb loops by double injection inside a hold phase
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vdd vdd 0 {vdd}
 vinp inps 0 {vicm}
@@ -7,7 +8,9 @@ vinn inns 0 {vicm}
 .include benches/sources.spi
 
 * the cells wired as in the top level, with both loops broken
-xclock clk p1 p1b p1e p1eb p2 p2b vdd 0 tatsu_clkgen
+* hold tied low by the kit's tie cell
+xtie 0 0 vdd vdd tie_high hold sky130_fd_sc_hd__conb_1
+xclock clk hold p1 p1b p1e p1eb p2 p2b vdd 0 tatsu_clkgen
 xcore inp inn topp topn outp outn vx p1 p1b p1e p1eb p2 p2b rail vdd 0 tatsu_core
 xota ota_inp ota_inn outp outn cmc_ota pbias nbias vdd 0 tatsu_ota
 xcmfb outp outn cmc vocm vcmb p1 p1b p2 p2b vdd 0 tatsu_cmfb

@@ -9,13 +9,13 @@ C {lab_pin.sym} 320 30 0 0 {name=l1 sig_type=std_logic lab=clock_n}
 C {lab_pin.sym} 280 0 0 1 {name=l2 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 320 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {input buffer} 340 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 0 0 0 {name=MI1N W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {input nand} 340 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 0 0 0 {name=MI1N W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 -30 0 0 {name=l5 sig_type=std_logic lab=clock_n}
 C {lab_pin.sym} 640 0 0 1 {name=l6 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 680 30 0 0 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 30 0 0 {name=l7 sig_type=std_logic lab=clock_stack}
 C {lab_pin.sym} 680 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {input buffer} 700 -60 0 0 0.2 0.2 {}
+T {input nand, twice the inverter's width in series} 700 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 0 0 0 {name=MI2P W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1040 30 0 0 {name=l9 sig_type=std_logic lab=clock}
 C {lab_pin.sym} 1000 0 0 1 {name=l10 sig_type=std_logic lab=clock_n}
@@ -173,32 +173,32 @@ C {lab_pin.sym} 1760 850 0 0 {name=l109 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1760 880 0 0 {name=l110 sig_type=std_logic lab=VDD}
 T {hold nor, waits for track to end} 1780 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 880 0 0 {name=MBPB W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 910 0 0 {name=l111 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 2120 910 0 0 {name=l111 sig_type=std_logic lab=hold_phase}
 C {lab_pin.sym} 2080 880 0 1 {name=l112 sig_type=std_logic lab=track_done}
 C {lab_pin.sym} 2120 850 0 0 {name=l113 sig_type=std_logic lab=hold_mid}
 C {lab_pin.sym} 2120 880 0 0 {name=l114 sig_type=std_logic lab=VDD}
 T {hold nor, waits for track to end} 2140 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1100 0 0 {name=MBNA W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 1070 0 0 {name=l115 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 320 1070 0 0 {name=l115 sig_type=std_logic lab=hold_phase}
 C {lab_pin.sym} 280 1100 0 1 {name=l116 sig_type=std_logic lab=clock}
 C {lab_pin.sym} 320 1130 0 0 {name=l117 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 1100 0 0 {name=l118 sig_type=std_logic lab=VSS}
 T {hold nor, waits for track to end} 340 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 1100 0 0 {name=MBNB W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 680 1070 0 0 {name=l119 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 680 1070 0 0 {name=l119 sig_type=std_logic lab=hold_phase}
 C {lab_pin.sym} 640 1100 0 1 {name=l120 sig_type=std_logic lab=track_done}
 C {lab_pin.sym} 680 1130 0 0 {name=l121 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 680 1100 0 0 {name=l122 sig_type=std_logic lab=VSS}
 T {hold nor, waits for track to end} 700 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 1100 0 0 {name=MH1P W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1040 1130 0 0 {name=l123 sig_type=std_logic lab=P2B}
-C {lab_pin.sym} 1000 1100 0 1 {name=l124 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1000 1100 0 1 {name=l124 sig_type=std_logic lab=hold_phase}
 C {lab_pin.sym} 1040 1070 0 0 {name=l125 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1040 1100 0 0 {name=l126 sig_type=std_logic lab=VDD}
 T {drives a bootdrv input} 1060 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 1100 0 0 {name=MH1N W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1400 1070 0 0 {name=l127 sig_type=std_logic lab=P2B}
-C {lab_pin.sym} 1360 1100 0 1 {name=l128 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1360 1100 0 1 {name=l128 sig_type=std_logic lab=hold_phase}
 C {lab_pin.sym} 1400 1130 0 0 {name=l129 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1400 1100 0 0 {name=l130 sig_type=std_logic lab=VSS}
 T {drives a bootdrv input} 1420 1040 0 0 0.2 0.2 {}
@@ -247,7 +247,32 @@ C {lab_pin.sym} 2080 1320 0 1 {name=l157 sig_type=std_logic lab=hold_gap_rc}
 C {lab_pin.sym} 2120 1350 0 0 {name=l158 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 1320 0 0 {name=l159 sig_type=std_logic lab=VSS}
 T {restores the delayed edge} 2140 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1540 0 0 {name=MI1H W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1570 0 0 {name=l160 sig_type=std_logic lab=clock_n}
+C {lab_pin.sym} 280 1540 0 1 {name=l161 sig_type=std_logic lab=hold_n}
+C {lab_pin.sym} 320 1510 0 0 {name=l162 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 1540 0 0 {name=l163 sig_type=std_logic lab=VDD}
+T {input nand, holds the clock low while HOLD is high} 340 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 1540 0 0 {name=MI1S W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 1510 0 0 {name=l164 sig_type=std_logic lab=clock_stack}
+C {lab_pin.sym} 640 1540 0 1 {name=l165 sig_type=std_logic lab=hold_n}
+C {lab_pin.sym} 680 1570 0 0 {name=l166 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 1540 0 0 {name=l167 sig_type=std_logic lab=VSS}
+T {input nand, holds the clock low while HOLD is high} 700 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 1540 0 0 {name=MHP W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1040 1570 0 0 {name=l168 sig_type=std_logic lab=hold_n}
+C {lab_pin.sym} 1000 1540 0 1 {name=l169 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 1040 1510 0 0 {name=l170 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1040 1540 0 0 {name=l171 sig_type=std_logic lab=VDD}
+T {hold inverter} 1060 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 1540 0 0 {name=MHN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1400 1510 0 0 {name=l172 sig_type=std_logic lab=hold_n}
+C {lab_pin.sym} 1360 1540 0 1 {name=l173 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 1400 1570 0 0 {name=l174 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 1540 0 0 {name=l175 sig_type=std_logic lab=VSS}
+T {hold inverter} 1420 1480 0 0 0.2 0.2 {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=CLK}
+C {ipin.sym} 0 20 0 0 {name=p10 lab=HOLD}
 C {opin.sym} 0 40 0 0 {name=p2 lab=P1}
 C {opin.sym} 0 80 0 0 {name=p3 lab=P1B}
 C {opin.sym} 0 120 0 0 {name=p4 lab=P1E}

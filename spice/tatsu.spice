@@ -1,8 +1,9 @@
 * tatsu track-and-hold, top level
 
-.subckt tatsu VDD VSS CLK IBIAS INP INN OUTP OUTN
+* the analog top level: while HOLD is high no track phase starts
+.subckt tatsu_analog VDD VSS CLK HOLD IBIAS INP INN OUTP OUTN
 
-xclock CLK P1 P1B P1E P1EB P2 P2B VDD VSS tatsu_clkgen
+xclock CLK HOLD P1 P1B P1E P1EB P2 P2B VDD VSS tatsu_clkgen
 
 xcore INP INN TOPP TOPN OUTP OUTN VX P1 P1B P1E P1EB P2 P2B RAIL VDD VSS tatsu_core
 
@@ -15,5 +16,15 @@ xbias IBIAS PBIAS NBIAS VX VOCM VCMB VDD VSS tatsu_bias
 
 * boost rail of the drivers, mirrored from the ibias diode
 xrail IBIAS RAIL VDD VSS tatsu_boostrail
+
+.ends tatsu_analog
+
+* the ip: the analog top level and the droop self-test sequencer, whose
+* synthesised netlist on the kit's standard cells is build/selftest/tatsu_selftest.spice
+.subckt tatsu VDD VSS CLK IBIAS INP INN OUTP OUTN RESETN TEST HLEN1 HLEN0 RECORD
+
+xanalog VDD VSS CLK HOLD IBIAS INP INN OUTP OUTN tatsu_analog
+
+xselftest CLK RESETN TEST HLEN1 HLEN0 HOLD RECORD VDD VSS tatsu_selftest
 
 .ends tatsu
