@@ -1,9 +1,15 @@
 tatsu startup: cycles after a 1 us supply ramp until every held sample is within 4 mV
-.include benches/fixture.spi
+.include benches/fixture_ip.spi
 
 vdd vdd 0 pwl(0 0 1u {vdd})
 vinp inps 0 {vicm + 0.2}
 vinn inns 0 {vicm - 0.2}
+
+* the self-test logic is reset until the supply is up, and no test is requested
+vresetn resetns 0 pwl(0 0 1.2u 0 1.201u {vdd})
+vtest tests 0 0
+vhlen1 hlen1s 0 0
+vhlen0 hlen0s 0 0
 
 * holds 2 to 31 end after the ramp
 .csparam period={1/fclk}
