@@ -8,8 +8,10 @@
 //   table NAME COUNT      followed by COUNT lines "X Y", X rising
 //   grid NAME NX NY       followed by NX*NY lines "X Y Z", Y varying fastest
 //
-// Track (CLK high). Each bottom plate follows its input pin through the
-// source resistance and the on-resistance of S1 at the plate's level:
+// Track (CLK high). A rising CLK edge with HOLD low starts a track phase,
+// t_track after the edge; with HOLD high it starts none and the hold goes on.
+// Each bottom plate follows its input pin through the source resistance and
+// the on-resistance of S1 at the plate's level:
 //   C_track dv/dt = (vin - v) / (R_source + Ron(v))
 // integrated with an exponential step that is exact for a ramp input, the
 // input moving linearly from one change to the next.
@@ -22,8 +24,12 @@
 // beta the hold feedback factor. The pedestal ped, offset included, depends
 // on the sample and on the previous held output vprev, because the OTA's first
 // stage is not reset in track and carries the previous hold into the charge
-// that the top plates sample. The output moves at most at the slew rate, and
-// otherwise as one pole at the loop's unity-gain frequency f_loop:
+// that the top plates sample. The held value drifts at the droop rate DROOP
+// from the sample time t_s for as long as the hold lasts, stretched holds
+// included:
+//   v_final(t) = v + DROOP (t - t_s)
+// The output moves at most at the slew rate, and otherwise as one pole at the
+// loop's unity-gain frequency f_loop:
 //   dv/dt = max(-SR, min(SR, 2 pi f_loop (v_final - v)))
 // In track the outputs sit at the held common mode.
 
@@ -32,11 +38,13 @@
 module tatsu_model #(
     parameter CHAR_FILE = "tatsu_char.txt",   // characterisation file of one corner
     parameter real RSOURCE = 100.0,           // resistance of the source on each input pin, ohm
-    parameter real TICK = 5.0                 // longest step when the inputs stand still, ns
+    parameter real TICK = 5.0,                // longest step when the inputs stand still, ns
+    parameter real DROOP = 0.0                // drift of the held differential output, V/s
 ) (
     input real VDD,
     input real VSS,
     input wire CLK,
+    input wire HOLD,
     input real IBIAS,
     input real INP,
     input real INN,
@@ -71,6 +79,8 @@ module tatsu_model #(
     real vout;              // differential output
     real v_prev;            // the output at the end of the last hold
     real v_final;           // value that the hold settles to
+    real v_settled;         // v_final at the sample, before any droop
+    real t_held;            // time of the last sample taken, ns
     real t_sample_at;       // time of a sample not taken yet, ns
     bit tracking, holding, sample_due;
     int range_errors;
@@ -319,13 +329,17 @@ module tatsu_model #(
                 vbn = track_step(vbn, inn_last, sn, t_sample_at - t_last);
             end
             tracking = 0;
-            v_final = settled(vbp - vbn, v_prev);
+            v_settled = settled(vbp - vbn, v_prev);
+            t_held = t_sample_at;
         end
         sample_due = 0;
         if (tracking) begin
             vbp = track_step(vbp, inp_last, INP, h);
             vbn = track_step(vbn, inn_last, INN, h);
         end
+        // the target is taken at the end of the step, which is off by DROOP
+        // times one step, 5 uV at 1 kV/s with the inputs still
+        v_final = v_settled + DROOP * ($realtime - t_held) * 1.0e-9;
         if (holding) vout = hold_step(vout, h);
         t_last = $realtime;
         inp_last = INP;
@@ -347,6 +361,8 @@ module tatsu_model #(
         vout = 0.0;
         v_prev = 0.0;
         v_final = 0.0;
+        v_settled = 0.0;
+        t_held = 0.0;
         t_last = 0.0;
         inp_last = INP;
         inn_last = INN;
@@ -378,17 +394,24 @@ module tatsu_model #(
         end
     end
 
-    // S1 and S2 close, S3 opens and S4 shorts the outputs
+    // S1 and S2 close, S3 opens and S4 shorts the outputs, unless HOLD
+    // stretches the hold over this cycle
     always @(posedge CLK) begin
-        #(t_track * 1.0e9);
-        advance();
-        v_prev = vout;
-        holding = 0;
-        tracking = 1;
-        vbp = OUTP;
-        vbn = OUTN;
-        vout = 0.0;
-        drive();
+        if (HOLD !== 1'b0 && HOLD !== 1'b1) begin
+            $display("tatsu_model: ERROR: HOLD is %b at a rising edge of CLK", HOLD);
+            $fatal(1);
+        end
+        if (!HOLD) begin
+            #(t_track * 1.0e9);
+            advance();
+            v_prev = vout;
+            holding = 0;
+            tracking = 1;
+            vbp = OUTP;
+            vbn = OUTN;
+            vout = 0.0;
+            drive();
+        end
     end
 
     // the fall of G1E takes the sample, at the next step, which knows where

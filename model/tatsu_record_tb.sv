@@ -22,7 +22,7 @@ module tatsu_record_tb #(
     logic clk;
 
     tatsu_model #(.CHAR_FILE(CHAR_FILE), .RSOURCE(RSOURCE)) dut (
-        .VDD(vdd_pin), .VSS(vss_pin), .CLK(clk), .IBIAS(ibias_pin),
+        .VDD(vdd_pin), .VSS(vss_pin), .CLK(clk), .HOLD(1'b0), .IBIAS(ibias_pin),
         .INP(inp), .INN(inn), .OUTP(outp), .OUTN(outn)
     );
 
