@@ -199,11 +199,11 @@ module tatsu_selftest_tb #(
         end
     end
 
-    // reset clears HOLD and RECORD at once
+    // reset clears HOLD and RECORD without a clock edge
     always @(negedge resetn) begin
-        #(1.0);
+        #(SETTLE);
         if (hold !== 1'b0 || record !== 1'b0)
-            fail($sformatf("HOLD %b and RECORD %b 1 ns after RESETN fell", hold, record));
+            fail($sformatf("HOLD %b and RECORD %b after RESETN fell", hold, record));
     end
 
     // stimulus, changed in the middle of the low phase
