@@ -131,7 +131,7 @@ The noise estimate at ff splits into 138.4 uVrms of sampled noise, 2kT(Cs + Cp +
 
 ## Model
 
-model/tatsu_model.sv is a real-number SystemVerilog model of the whole IP (module tatsu_model, the IP's pins with the analog ones as reals), written as its equations. In track each bottom plate follows its input through the source resistance and the on-resistance of S1 at its level. The fall of G1E takes the sample, and in hold the output moves at the slew rate or as one pole at the hold loop's unity-gain frequency towards the value at which the sample, plus the pedestal, less the OTA's finite-gain error e(v)/beta, equals the output. The pedestal is a grid against the sample and the previous held output (doc/notes/model-hold-memory.md, R28). Every parameter is read from a characterisation file of one corner, and the model refuses another supply than the one it was characterised at.
+model/tatsu_model.sv is a real-number SystemVerilog model of the whole IP (module tatsu_model, the IP's pins with the analog ones as reals), written as its equations. In track each bottom plate follows its input through the source resistance and the on-resistance of S1 at its level. The fall of G1E takes the sample, and in hold the output moves at the slew rate or as one pole at the hold loop's unity-gain frequency towards the value at which the sample, plus the pedestal, less the OTA's finite-gain error e(v)/beta, equals the output. The pedestal is a grid against the sample and the previous held output (doc/notes/model-hold-memory.md, R28). Every parameter is read from a characterisation file of one corner, and the model refuses another supply than the one it was characterised at. The model has the HOLD input of the analog top level: a rising CLK edge with HOLD high starts no track, so the hold goes on. Its parameter DROOP (V/s, 0 by default) moves the held differential value linearly from the sample on, in every hold. The record testbench ties HOLD low.
 
 The characterisation file is written by the command bench model (benches/model.tcl), which lists every cell and simulates at the run's corner, through signoff's header and netlist, with the extracted core:
 
@@ -148,6 +148,28 @@ Longer records run on the model from make targets, which write their results wit
 
     make model-spectrum CORNER=tt     # 4096 held samples near 31/64 fclk
     make model-sweep                  # SFDR against input frequency and amplitude at tt, ss and ff
+
+## Self-test logic bench
+
+The command bench logic (benches/logic.tcl) simulates the sequencer rtl/tatsu_selftest.sv in Icarus, on its RTL and on the gate-level netlist build/selftest/tatsu_selftest.v with the kit's functional cell models, and prints the figures of the locked rows logic_bench and logic_reset. It runs no corner, and fails when Icarus, the netlist or the characterisation file is missing, when a compile fails or a run stops, and when a figure is not printed (tests/logic_test.tcl).
+
+The sequence bench (benches/logic/tatsu_selftest_tb.sv) connects HOLD to the model, with the tt characterisation of tests/cases/model_char_tt.txt and a droop of -200 V/s, and drives a second model with HOLD tied low from the same input. A reference sequence in the testbench follows TEST and HLEN at each rising edge. Each check that fails adds one to failures and prints one line.
+
+| Check | When |
+|---|---|
+| HOLD equals the reference | 5 ns after every edge |
+| RECORD equals the reference | 5 ns after every falling edge |
+| HOLD and RECORD move only within 5 ns after a falling edge, or with RESETN low | at every change |
+| a track phase runs (OUTP equals OUTN) when HOLD was low at the rising edge, and none when it was high | 250 ns after every rising edge |
+| the held sample equals that of the model with HOLD tied low | at every conversion before the first test |
+| a record holds 16, 64, 256 or 1024 conversions, none at full scale, and its last code less its first is DROOP times (length - 1) clock periods within one LSB | when HOLD falls |
+| HOLD and RECORD are low 5 ns after RESETN falls | at every reset |
+
+The conversion is an ideal 10-bit quantiser over 0.8 Vppd (1 LSB = 0.78 mV) that reads OUTP - OUTN 10 ns before each rising edge. The stimulus runs each length from a one-cycle TEST pulse, a pulse inside a test, a TEST high over one falling edge and no rising edge, a TEST that rises inside a test and outlasts it, a TEST held high over a whole test and then low for one cycle, and a reset in the middle of a test with CLK high. A new test needs TEST seen low at a rising edge after the end of the last one, so the recovery cycle never starts a test.
+
+The reset test (benches/logic/tatsu_reset_tb.sv) starts with every flop unknown, asserts RESETN before the first clock edge and releases it two cycles later, runs a 16-cycle test, and counts HOLD and RECORD when unknown or floating at 106 instants (5 ns after each edge and in the middle of each phase) into reset_unknowns.
+
+The fault tests/faults/selftest_hold_rising_edge.patch clocks the sequencer's state on the rising edge of CLK, and must fail logic_bench.
 
 ## Setting up
 
@@ -178,7 +200,7 @@ which uses signoff/crossed/tatsu_crossed.toml and writes doc/crossed_corners.md 
 | xschem | netlists the leaf schematics (cells/xschemrc adds cells/ to the kit's library path) |
 | tclsh 8.6 with tcllib | the measurement scripts in meas/ and their tests in tests/ |
 | gnuplot (Debian's gnuplot-nox) | the plots in doc/ |
-| Icarus Verilog 13 (iverilog, vvp) | runs the real-number model in the model benches and the model targets |
+| Icarus Verilog 13 (iverilog, vvp) | runs the real-number model in the model benches and the model targets, and the logic bench |
 | Magic | draws the core from layout/tatsu_core.tcl with the kit's device generators, and extracts it inside signoff |
 | netgen and KLayout | LVS and the kit's DRC deck, run by signoff. KLayout's Python module ($PYTHON_EXE) draws doc/core_layout.png |
 | SKY130 (sky130A under PDK_ROOT) | device models, xschem symbols and Magic's technology |
