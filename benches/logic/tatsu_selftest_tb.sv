@@ -2,7 +2,7 @@
 
 module tatsu_selftest_tb #(
     parameter CHAR_FILE = "model_char_tt.txt",
-    parameter real DROOP = -200.0      // V/s, far above the design's, so that 16 cycles show it
+    parameter real DROOP = -200.0      // V/s, large, so that a 16-cycle record moves by several LSB
 );
 
     localparam real PERIOD = 1000.0;
@@ -234,7 +234,7 @@ module tatsu_selftest_tb #(
         // normal operation against the twin
         low_phases(40);
 
-        // TEST high through a high phase alone, seen by no rising edge
+        // TEST high over one falling edge, seen by no rising edge
         @(posedge clk);
         #(PERIOD / 4.0);
         test = 1'b1;
