@@ -1,6 +1,9 @@
 bootdrv bench: clock generator driving the core, boosted gate levels and timing
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* klu solves the extracted netlist's matrix faster than the default sparse solver
+.option klu
+
 * supply and clock
 vdd vdd 0 {vdd}
 vclk clock_source 0 pulse(0 {vdd} 10n 1n 1n 499n 1u)

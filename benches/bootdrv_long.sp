@@ -1,6 +1,9 @@
 bootdrv_long bench: the three drivers with their switch loads, level after a 1024-cycle off phase
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* klu solves the extracted netlist's matrix faster than the default sparse solver
+.option klu
+
 * supply and clock
 vdd vdd 0 {vdd}
 

@@ -3,6 +3,9 @@ core bench: boosted gate levels of the drawn core, driven by the clock generator
 .include build/cells/tatsu_boostrail.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* klu solves the extracted netlist's matrix faster than the default sparse solver
+.option klu
+
 vdd vdd 0 {vdd}
 vclk clock_source 0 pulse(0 {vdd} 10n 1n 1n 499n 1u)
 rclk clock_source clk 50

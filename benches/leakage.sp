@@ -1,6 +1,9 @@
 tatsu leakage: drift of every floating node over a 1.024 ms stretched hold
 .include spice/tatsu.spice
 
+* klu solves the extracted netlist's matrix faster than the default sparse solver
+.option klu
+
 vdd vdd 0 {vdd}
 vinp inps 0 {vicm + 0.2}
 vinn inns 0 {vicm - 0.2}

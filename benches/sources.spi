@@ -1,6 +1,9 @@
 * bench sources and loads around the device under test
 * the deck defines the supply source vdd and the ideal input nodes inps and inns
 
+* klu solves the extracted netlist's matrix faster than the default sparse solver
+.option klu
+
 * clock high for track, first hold from 0.5/fclk
 vclk clks 0 pulse({vdd} 0 {0.5/fclk} 1n 1n {0.5/fclk-1n} {1/fclk})
 
