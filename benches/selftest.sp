@@ -1,24 +1,29 @@
-tatsu selftest: a 16-cycle droop test of the whole ip, logic on transistors
+tatsu selftest: a droop test of the whole ip, logic on transistors
 .include benches/fixture_ip.spi
 
 vdd vdd 0 {vdd}
 
+* hlen from 0 to 3 sets a stretched hold of 16 to 1024 cycles
+.param cycles={16*pow(4, hlen)}
+vhlen1 hlen1s 0 {vdd*floor(hlen/2)}
+vhlen0 hlen0s 0 {vdd*(hlen - 2*floor(hlen/2))}
+
 * the test samples +0.4 V, and the input steps to -0.4 V inside the stretched
 * hold, so the recovery track and the first normal sample see a full-scale step
-vinp inps 0 pwl(0 {vicm + 0.2} {12.5/fclk} {vicm + 0.2} {12.5/fclk + 1n} {vicm - 0.2})
-vinn inns 0 pwl(0 {vicm - 0.2} {12.5/fclk} {vicm - 0.2} {12.5/fclk + 1n} {vicm + 0.2})
+vinp inps 0 pwl(0 {vicm + 0.2} {(4.5 + cycles/2)/fclk} {vicm + 0.2} {(4.5 + cycles/2)/fclk + 1n} {vicm - 0.2})
+vinn inns 0 pwl(0 {vicm - 0.2} {(4.5 + cycles/2)/fclk} {vicm - 0.2} {(4.5 + cycles/2)/fclk + 1n} {vicm + 0.2})
 
 * reset released in the first hold; test raised before the fifth rising edge and
 * held over three, so the two after the first fall inside the test and must be ignored
 vresetn resetns 0 pwl(0 0 {0.7/fclk} 0 {0.7/fclk + 1n} {vdd})
 vtest tests 0 pwl(0 0 {3.6/fclk} 0 {3.6/fclk + 1n} {vdd} {6.6/fclk} {vdd} {6.6/fclk + 1n} 0)
-vhlen1 hlen1s 0 0
-vhlen0 hlen0s 0 0
 
-* hold from 4.5 to 20.5 periods, recovery track at 21, first normal sample read before 23
+* hold from 4.5 periods for the stretched cycles, recovery track after them,
+* and the first normal sample read two periods later
 .csparam period={1/fclk}
 .csparam vdd_v={vdd}
-.tran 1n {23.05/fclk}
+.csparam stretch={cycles}
+.tran 1n {(cycles + 7.05)/fclk}
 .save v(outp) v(outn) v(record) v(xdut.xanalog.xcore.g1)
 
 .control
@@ -39,28 +44,28 @@ end
 
 * droop over the record, read as the adc does, 10 ns before each rising edge
 let first_read = 5*period - 10e-9
-let last_read = 20*period - 10e-9
+let last_read = (4 + stretch)*period - 10e-9
 meas tran v_first find vout at=$&first_read
 meas tran v_last find vout at=$&last_read
-let droop_mv = 1e3*(v_last - v_first)
+let droop_mv = 1e3*abs(v_last - v_first)
 let test_error_mv = 1e3*abs(v_first - 0.4)
 
 * g1 at the end of a normal track and of the first track after the stretched hold
 let normal_from = 3*period
-let after_from = 21*period
+let after_from = (5 + stretch)*period
 meas tran g1_normal_rise when v(xdut.xanalog.xcore.g1)=half rise=1 td=$&normal_from
 meas tran g1_after_rise when v(xdut.xanalog.xcore.g1)=half rise=1 td=$&after_from
 let normal_settled = g1_normal_rise + 20e-9
 let normal_end = 3.5*period - 1e-9
 let after_settled = g1_after_rise + 20e-9
-let after_end = 21.5*period - 1e-9
+let after_end = (5.5 + stretch)*period - 1e-9
 meas tran g1_normal min v(xdut.xanalog.xcore.g1) from=$&normal_settled to=$&normal_end
 meas tran g1_after min v(xdut.xanalog.xcore.g1) from=$&after_settled to=$&after_end
 let g1_after_hold_v = g1_after
 let g1_change_mv = 1e3*abs(g1_after - g1_normal)
 
 * first normal sample after the recovery track
-let normal_read = 23*period - 10e-9
+let normal_read = (7 + stretch)*period - 10e-9
 meas tran v_normal find vout at=$&normal_read
 let recovery_mv = 1e3*abs(v_normal + 0.4)
 
