@@ -10,19 +10,35 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BENCHES := function sfdr supply held overstress startup bootdrv bootdrv_long stability noise kick model model_sfdr
 MODEL_DIR := build/model
 
-.PHONY: all netlists layout layout-plot test check signoff sim sfdr driver-window crossed crossed-runs clean \
+.PHONY: all netlists layout layout-plot test check signoff sim sfdr driver-window crossed crossed-runs clean flow \
 	$(BENCHES:%=bench-%) model-spectrum model-sweep model-results \
 	gate-level-plot held-error-plot plot-runs ron-plot
 
 all: netlists layout
 
-netlists: $(NETLISTS)
+SELFTEST_DIR := build/selftest
+
+netlists: $(NETLISTS) $(SELFTEST_DIR)/tatsu_selftest.spice
 
 # xschem writes the top subcircuit commented out, so it is uncommented here
 build/cells/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 	@mkdir -p build/cells build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.spice > $@
+
+# the self-test logic from the stock flow's own synthesis step and configuration,
+# as gate-level Verilog and as a subcircuit of the kit's transistor-level cells
+$(SELFTEST_DIR)/tatsu_selftest.spice: rtl/tatsu_selftest.sv flow/config.mk flow/tatsu_selftest.sdc \
+		flow/run.tcl flow/netlist.tcl flow/spice.tcl flow/write_cdl.tcl
+	rm -rf $(SELFTEST_DIR)
+	tclsh flow/netlist.tcl $(SELFTEST_DIR)
+
+$(SELFTEST_DIR)/tatsu_selftest.v: $(SELFTEST_DIR)/tatsu_selftest.spice
+
+# the flow bench outside signoff: the stock flow through routing, then its figures
+flow:
+	rm -rf build/flow
+	SIGNOFF_DIR=$(CURDIR)/build/flow tclsh benches/flow.tcl
 
 # magic goes on after a script error, so the GDS is written last and its absence is the failure
 layout: build/layout/tatsu_core.gds
