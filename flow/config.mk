@@ -24,8 +24,7 @@ export PRE_DETAIL_PLACE_TCL = $(TATSU_FLOW_DIR)/padding.tcl
 export PRE_CTS_TCL          = $(TATSU_FLOW_DIR)/padding.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(TATSU_FLOW_DIR)/padding.tcl
 
-# timing repair after the tree, with the clocks propagated
-export SKIP_CTS_REPAIR_TIMING = 1
-export POST_CTS_TCL = $(TATSU_FLOW_DIR)/post_cts.tcl
+# hold is repaired to 0.1 ns on estimated wiring, so that it stays positive
+# on the extracted wiring of the routed block
 export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
