@@ -74,8 +74,9 @@ proc cell_transistors {cells name} {
 }
 
 # the design's subcircuit from a CDL netlist with its ports in the given
-# order and supplies added, followed by the kit's subcircuits of every cell it
-# uses. Returns {text cell_count transistor_count}
+# order and supplies added. The benches take the cells from the kit's own
+# file, so none is copied here, but each must be in it.
+# Returns {text cell_count transistor_count}
 proc selftest_spice {cdl_text kit_text design ports supplies} {
     set header ""
     set instances {}
@@ -148,8 +149,5 @@ proc selftest_spice {cdl_text kit_text design ports supplies} {
         lappend lines [join $words]
     }
     lappend lines ".ends $design" ""
-    foreach master $used {
-        lappend lines {*}[lindex [dict get $cells $master] 1] ""
-    }
     return [list "[join $lines \n]\n" [llength $instances] $transistors]
 }

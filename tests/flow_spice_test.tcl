@@ -30,21 +30,9 @@ test spice-instances {continued instance lines are joined} -body {
     lrange [split [lindex [assemble $cdl] 0] \n] 2 6
 } -result {{Xrequest CLK TEST RESETN VSS VSS VDD VDD request sky130_fd_sc_hd__dfrtp_1} {X_001_ request HLEN0 VSS VSS VDD VDD _001_ sky130_fd_sc_hd__nand2_1} {X_002_ _001_ HLEN1 VSS VSS VDD VDD HOLD sky130_fd_sc_hd__nand2_1} {X_003_ HOLD VSS VSS VDD VDD RECORD sky130_fd_sc_hd__buf_1} {.ends tatsu_selftest}}
 
-test spice-cells {only the cells used, with those they call, unused nor2_1 left out} -body {
+test spice-cells {only the design's subcircuit, none of the kit's cells} -body {
     subcircuits [lindex [assemble $cdl] 0]
-} -result {tatsu_selftest sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__inv_1}
-
-test spice-copied {a cell is copied as written, continuation included} -body {
-    set text [lindex [assemble $cdl] 0]
-    regexp {\.subckt sky130_fd_sc_hd__dfrtp_1 .*?\.ends\n} $text block
-    set block
-} -result {.subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q
-X0 clkn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15
-X1 clkn CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2
-+ l=0.15
-X2 Q D RESET_B VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15
-.ends
-}
+} -result {tatsu_selftest}
 
 test spice-counts {4 cells: 3 + 4 + 4 + 2 x 2 transistors} -body {
     lrange [assemble $cdl] 1 2
