@@ -7,7 +7,10 @@ vinn inns 0 sin({vicm} -0.2 {fclk/16} 0 0 0)
 
 * four warm-up cycles, then holds 5 to 20
 .csparam period={1/fclk}
-.tran 1n {21/fclk}
+* held samples converge to a few microvolts at reltol 1e-4, with the step
+* left to the error control
+.option reltol=1e-4
+.tran 1n {21/fclk} 0 10n
 .save v(inps) v(inns) v(outp) v(outn) v(xdut.xcore.g1e)
 
 .control

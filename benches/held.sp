@@ -9,7 +9,10 @@ vinn inns 0 {vicm - vid/2}
 * settle the common mode and the first-stage history before the fifth is read
 .csparam period={1/fclk}
 .csparam vid_v={vid}
-.tran 1n {5.05/fclk}
+* held samples converge to a few microvolts at reltol 1e-4, with the step
+* left to the error control
+.option reltol=1e-4
+.tran 1n {5.05/fclk} 0 10n
 .save v(outp) v(outn) v(xdut.vocm)
 
 .control

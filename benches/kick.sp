@@ -8,7 +8,10 @@ vinn inns 0 pwl(0 {vicm + 0.2} {4.05/fclk} {vicm + 0.2} {4.05/fclk + 10n} {vicm 
 * the input flips in the track phase before hold 5, so any first-stage history
 * left by the -0.4 V holds lands on the +0.4 V sample
 .csparam period={1/fclk}
-.tran 1n {5.05/fclk}
+* held samples converge to a few microvolts at reltol 1e-4, with the step
+* left to the error control
+.option reltol=1e-4
+.tran 1n {5.05/fclk} 0 10n
 .save v(outp) v(outn)
 
 .control

@@ -34,6 +34,9 @@ xdut vdd 0 clk hold ibias inp inn outp outn tatsu_analog
 * junction at these levels, more than the devices' own leakage at 70 C
 .option gmin=1e-15
 
+* drifts of tens of microvolts need reltol 1e-4
+.option reltol=1e-4
+
 .csparam period={1/fclk}
 .csparam vdd_v={vdd}
 

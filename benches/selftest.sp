@@ -13,17 +13,21 @@ vhlen0 hlen0s 0 {vdd*(hlen - 2*floor(hlen/2))}
 vinp inps 0 pwl(0 {vicm + 0.2} {(4.5 + cycles/2)/fclk} {vicm + 0.2} {(4.5 + cycles/2)/fclk + 1n} {vicm - 0.2})
 vinn inns 0 pwl(0 {vicm - 0.2} {(4.5 + cycles/2)/fclk} {vicm - 0.2} {(4.5 + cycles/2)/fclk + 1n} {vicm + 0.2})
 
-* reset released in the first hold; test raised before the fifth rising edge and
-* held over three, so the two after the first fall inside the test and must be ignored
-vresetn resetns 0 pwl(0 0 {0.7/fclk} 0 {0.7/fclk + 1n} {vdd})
-vtest tests 0 pwl(0 0 {3.6/fclk} 0 {3.6/fclk + 1n} {vdd} {6.6/fclk} {vdd} {6.6/fclk + 1n} 0)
+* the tester moves its pins 100 ns after a rising edge. reset is released after
+* the second, and test is raised after the fourth and held over three, so the
+* two edges after the first fall inside the test and must be ignored
+vresetn resetns 0 pwl(0 0 {1.1/fclk} 0 {1.1/fclk + 1n} {vdd})
+vtest tests 0 pwl(0 0 {3.1/fclk} 0 {3.1/fclk + 1n} {vdd} {6.1/fclk} {vdd} {6.1/fclk + 1n} 0)
 
 * hold from 4.5 periods for the stretched cycles, recovery track after them,
 * and the first normal sample read two periods later
 .csparam period={1/fclk}
 .csparam vdd_v={vdd}
 .csparam stretch={cycles}
-.tran 1n {(cycles + 7.05)/fclk}
+* held samples converge to a few microvolts at reltol 1e-4, with the step
+* left to the error control
+.option reltol=1e-4
+.tran 1n {(cycles + 7.05)/fclk} 0 10n
 .save v(outp) v(outn) v(record) v(xdut.xanalog.xcore.g1)
 
 .control

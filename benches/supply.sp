@@ -7,7 +7,10 @@ vinn inns 0 sin({vicm} -0.2 {31*fclk/64} 0 0 0)
 
 * four cycles to settle, eight to average
 .csparam period={1/fclk}
-.tran 1n {12/fclk}
+* held samples converge to a few microvolts at reltol 1e-4, with the step
+* left to the error control
+.option reltol=1e-4
+.tran 1n {12/fclk} 0 10n
 .save i(vdd)
 
 .control

@@ -11,7 +11,10 @@ vdd vdd 0 {vdd}
 .csparam vdd_v={vdd}
 .csparam first=@FIRST@
 .csparam last=@LAST@
-.tran 1n {(@LAST@ + 1.05)/fclk}
+* held samples converge to a few microvolts at reltol 1e-4, with the step
+* left to the error control
+.option reltol=1e-4
+.tran 1n {(@LAST@ + 1.05)/fclk} 0 10n
 .save v(outp) v(outn) v(clk) v(xdut.xcore.g1) v(xdut.xcore.g1e) v(xdut.xcore.g2)
 
 .control
