@@ -7,12 +7,13 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-BENCHES := function sfdr supply held overstress startup bootdrv bootdrv_long stability noise kick model model_sfdr
+BENCHES := function sfdr supply held overstress startup bootdrv bootdrv_long stability noise kick model model_sfdr \
+	selftest leakage logic flow
 MODEL_DIR := build/model
 
 .PHONY: all netlists layout layout-plot test check signoff sim sfdr driver-window crossed crossed-runs clean flow \
 	$(BENCHES:%=bench-%) model-spectrum model-sweep model-results \
-	gate-level-plot held-error-plot plot-runs ron-plot
+	gate-level-plot held-error-plot plot-runs ron-plot selftest-long selftest-long-runs
 
 all: netlists layout
 
@@ -156,6 +157,26 @@ build/plots/%/command:
 	@mkdir -p build/plots/$*
 	mv build/plots/$*.log build/plots/$*/sim.log
 	echo '$(plot_command)' > $@
+
+# the droop test with its longest stretched hold, 1024 cycles, once per corner at
+# 70 C, outside CI. each run takes hours, and signoff sim exits 1 on a missed row,
+# so its status goes to the log and the report lists every run
+LONG_CORNERS := tt ss ff
+long_command = signoff sim $(CONFIG) selftest --corner $* --at temp=70 --at hlen=3 --out build/selftest-long/$* -j 1
+
+selftest-long: netlists layout
+	rm -rf build/selftest-long
+	$(MAKE) -j 3 selftest-long-runs
+	tclsh meas/selftest_long.tcl doc/selftest_long.md $(LONG_CORNERS:%=build/selftest-long/%)
+
+selftest-long-runs: $(LONG_CORNERS:%=build/selftest-long/%/command)
+
+build/selftest-long/%/command:
+	@mkdir -p build/selftest-long
+	$(long_command) > build/selftest-long/$*.log 2>&1; echo "exit $$?" >> build/selftest-long/$*.log
+	@mkdir -p build/selftest-long/$*
+	mv build/selftest-long/$*.log build/selftest-long/$*/sim.log
+	echo '$(long_command)' > $@
 
 # on-resistance of S1 from the characterisation files of the three corners,
 # by default those of the model targets
