@@ -39,6 +39,7 @@ let half = vdd_v/2
 meas tran record_rise when v(record)=half rise=1
 meas tran record_fall when v(record)=half fall=1
 let record_cycles = (record_fall - record_rise)/period
+let record_error_cycles = abs(record_cycles - stretch)
 let inside_from = record_rise + 20e-9
 meas tran g1_inside max v(xdut.xanalog.xcore.g1) from=$&inside_from to=$&record_fall
 let tracks_in_record = 0
@@ -73,6 +74,6 @@ let normal_read = (7 + stretch)*period - 10e-9
 meas tran v_normal find vout at=$&normal_read
 let recovery_mv = 1e3*abs(v_normal + 0.4)
 
-print record_cycles tracks_in_record droop_mv test_error_mv g1_after_hold_v g1_change_mv recovery_mv
+print record_cycles record_error_cycles tracks_in_record droop_mv test_error_mv g1_after_hold_v g1_change_mv recovery_mv
 .endc
 .end
