@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began by reading and calculation, without simulation. Each finding below states the case that fails, its severity, the change made to the plan and the bench or run that covers it. Findings R10 and R11 came from a second reading of the plan, R12 to R22 from a review of the first cut, R23 to R27 from simulations of the extracted core, and R28 from the characterisation of the real-number model. R10 was reproduced in a block simulation (6.9 mV at tt) before its fix. R11 was designed out from the start, so the failing gate clamp was not simulated, and the bootdrv bench measures the droop of the driver that was built.
+The plan was reviewed before design work began by reading and calculation, without simulation. Each finding below states the case that fails, its severity, the change made to the plan and the bench or run that covers it. Findings R10 and R11 came from a second reading of the plan, R12 to R22 from a review of the first cut, R23 to R27 from simulations of the extracted core, R28 from the characterisation of the real-number model, and R46 to R51 from the self-test mode. R10 was reproduced in a block simulation (6.9 mV at tt) before its fix. R11 was designed out from the start, so the failing gate clamp was not simulated, and the bootdrv bench measures the droop of the driver that was built.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +76,7 @@ The plan was reviewed before design work began by reading and calculation, witho
      - The clamp diodes of the first driver end the off phase in a tail, so the boosted level depends on how long the off phase lasted. The stretched hold of the self-test mode leaves G1 and G1E off for up to 1024 clock cycles.
      - serious
      - The precharge and the kick both come from a rail that is defined at DC, so the level no longer depends on the length of the off phase. The first track after 1024 idle cycles differs from a normal one by -4.9 to +4.0 mV on G1.
-     - review_idle_level_ss, review_idle_level_ff and review_idle_ceiling rows (bootdrv_long bench)
+     - review_idle_level_ss, review_idle_level_ff and review_idle_ceiling rows (bootdrv_long bench), and selftest_g1_change on the whole IP after a stretched hold
    * - R14
      - The input pair of 121 um2 has 0.63 pF of input capacitance, not 0.30 pF, and beta falls to 0.55 at ff with low capacitance. The noise estimate was 163 to 190 uVrms against 150, with 137 uVrms sampled and 132 uVrms from the OTA at ff.
      - serious
@@ -105,13 +105,13 @@ The plan was reviewed before design work began by reading and calculation, witho
    * - R19
      - Every hazard of the stretched hold is leakage integrated over up to 1.024 ms, and a 16-cycle bench sees a sixty-fourth of it. At 70 C, 67 pA on G2 uses up 0.125 V in 1024 cycles but moves it 2 mV in 16, and 34 pA on CMC uses up 50 mV.
      - serious
-     - A short leakage bench at 70 C reads the current of each floating node and checks its drift over 1.024 ms. The 1024-cycle test runs from a make target and its results are recorded.
-     - the selftest row of signoff/pending until the self-test mode is built
+     - The leakage bench holds tatsu_analog in a stretched hold at 70 C with the clock stopped, which the clock generator's input gate makes equal to a running one, and reads each floating node's drift over 1.024 ms directly, where the plan read its current. At every corner G2 and the dummy outputs move by at most 9.4 mV against 0.1 V, CMC and the top plates by well under their 20 mV and 1 mV, and the held output by under a microvolt. The 1024-cycle test on transistors runs from make selftest-long, and doc/selftest_long.md records it.
+     - leakage_g2, leakage_dummy, leakage_cmc, leakage_top, leakage_plate and leakage_output rows; make selftest-long
    * - R20
      - The synthesised logic has several hundred transistors and sits idle in every bench but its own, so simulating it everywhere would multiply the cost per cycle and break the CI budget.
      - serious
-     - tatsu wraps tatsu_analog and tatsu_selftest. Only the selftest and startup benches simulate the logic, and the others tie HOLD low with the kit's tie cell.
-     - the selftest row of signoff/pending until the self-test mode is built
+     - tatsu wraps tatsu_analog and tatsu_selftest. Only the selftest and startup benches simulate the logic, as the synthesised netlist on the kit's transistor-level cells, and the others tie HOLD low with the kit's tie cell. The logic turned out to cost about six times the analog circuit per simulated cycle (R48).
+     - selftest_record, selftest_no_track, selftest_droop, selftest_g1_change, selftest_recovery and startup rows; CI time in the README
    * - R21
      - The OTA noise terms used a beta of 0.70, which holds at ss and not at ff with low capacitance, where beta is 0.58 to 0.65 and the OTA terms grow by 10 to 20 %.
      - minor
@@ -120,8 +120,8 @@ The plan was reviewed before design work began by reading and calculation, witho
    * - R22
      - The self-test figures had no limit rows, so CI would hold the logic's bench and slack to nothing.
      - minor
-     - The logic bench, reset test, flow violations and setup and hold slack are locked rows.
-     - logic_bench, logic_reset, flow_violations, flow_setup_slack and flow_hold_slack rows, pending until the logic is built
+     - The logic bench, reset test, flow violations and setup and hold slack are locked rows. The droop test's figures are rows of the project's own on the selftest and leakage benches.
+     - logic_bench, logic_reset, flow_violations, flow_setup_slack and flow_hold_slack rows
    * - R23
      - With the extracted wiring the boosted levels fall, and each half's precharge switch (W 2), gated by the other half's lower level with its source near 0.88 V, stops 54 mV short of the rail at ss, 1.1 V, 0 C. The two halves' losses feed each other, and the core bench read 1.615 V against the 1.66 V floor.
      - serious
@@ -152,6 +152,36 @@ The plan was reviewed before design work began by reading and calculation, witho
      - moderate
      - The pedestal is a grid against the sample and the previous held output, measured with a de Bruijn sequence of seven DC levels on the whole circuit, and the model keeps the previous output as a state. A part of the error that depends on the input moving in track is not modelled (doc/notes/model-hold-memory.md).
      - model and model_sfdr benches, model_agreement row, open in signoff/pending at ss and ff
+   * - R46
+     - The clock generator's hold phase net was labelled hold, and SPICE names are not case-sensitive, so the new HOLD port and the hold phase were one net. The tie cell that holds HOLD low in every analog bench would have held P2 low for good.
+     - serious
+     - The internal net is hold_phase (doc/notes/clkgen-hold-net-name.md). Found in the first netlist, before any simulation.
+     - function_tt and every whole-circuit row
+   * - R47
+     - The synthesised logic counts wrongly under trapezoidal integration at a 5 or 20 ns step bound: a counter bit was set where only the low four bits change, and HOLD never fell.
+     - serious
+     - Every deck runs with gear, which the project's [spice] options already set, and the netlist counts correctly at 20 and 100 ns bounds (doc/notes/flow-trapezoidal-flops.md).
+     - selftest_record row
+   * - R48
+     - The synthesised logic (79 cells, 960 transistors) costs about six times as much per simulated cycle as the analog circuit. At the benches' former 1 ns bound the selftest bench took 294 s a corner and the startup bench 462 s.
+     - moderate
+     - Every transient deck solves with KLU, and the held-sample decks leave the step to the error control at reltol 1e-4 (R49). The selftest bench then takes 100 to 150 s a corner and the startup bench about 290 s.
+     - CI time in the README
+   * - R49
+     - Held samples were not converged at ngspice's default reltol of 1e-3 under the 1 ns bound. A held sample carried 0.1 to 0.2 mV of integration error, the SFDR at tt read 74.4 dB where converged runs read 79.4 dB, and the answer moved by 0.3 dB between two linear solvers.
+     - serious
+     - Every held-sample deck and the leakage bench run at reltol 1e-4 with a 10 ns step bound, which lies within 4 uV of runs at 1e-5 (doc/notes/bench-reltol.md). With converged figures the model misses the transistors at tt too (74.0 against 79.4 dB).
+     - every row of those benches, rerun in CI; model_agreement, open in signoff/pending
+   * - R50
+     - ngspice's default gmin of 1e-12 S across every junction leaked more than the devices at 70 C, so the leakage bench first read 2.62 mV of drift on the top plates at ff against a 1 mV margin.
+     - minor
+     - The leakage bench sets gmin to 1e-15 S (doc/notes/selftest-leakage-gmin.md).
+     - leakage rows
+   * - R51
+     - The HOLD gate's four devices come ahead of the core and the OTA in the netlist, so every seed of the mismatch row drew new mismatch. Seed 18 then reads 4.22 mV at ss, vid 0.4 V, a 3.4 sigma draw of the input pair alone, whose output sigma of about 1.13 mV at ss is above the plan's 1.05 mV for the whole OTA.
+     - serious
+     - Not fixed. Matching the loads by design with the common-mode control moved to the tail left seed 18 at 4.24 mV and halved the common-mode loop's gain, and the pair's area gives no margin because the feedback factor falls with it. No netlist order was chosen for its result (doc/notes/selftest-mismatch-redraw.md).
+     - held_error_mismatch row, open in signoff/pending
 
 Driver comparison
 -----------------

@@ -5,7 +5,10 @@ Tatsu is a fully differential track-and-hold on SKY130 for the 10-bit column ADC
 ## Block diagram
 
 ```
- CLK -> tatsu_clkgen -> P1 P1E P2 and complements ------------------------+
+ TEST HLEN RESETN -> tatsu_selftest -> RECORD
+ CLK --------------------+   | HOLD
+                         v   v
+ CLK -------------> tatsu_clkgen -> P1 P1E P2 and complements ------------+
                                                                            |
         +----------------------- tatsu_core ------------------------------v--+
         | three tatsu_bootdrv:  G1 = boosted P1, G1E = boosted P1E, G2 = boosted P2
@@ -21,7 +24,7 @@ Tatsu is a fully differential track-and-hold on SKY130 for the 10-bit column ADC
                                                       +-- CMC -- tatsu_cmfb (P1, P2, VOCM, VCMB)
 ```
 
-In track (CLK high) the bottom plates follow the inputs through S1 and the top plates are held at VX through S2, while S4 shorts the OTA outputs. S2 opens first (P1E falls at least 2 ns before P1), which fixes the charge on the top plates, so the charge that S1 then injects cannot reach them. In hold S3 connects each bottom plate to its output. The OTA convention is OUTP - OUTN = A (INP - INN). Every bench reads the held sample 10 ns before CLK rises.
+In track (CLK high) the bottom plates follow the inputs through S1 and the top plates are held at VX through S2, while S4 shorts the OTA outputs. S2 opens first (P1E falls at least 2 ns before P1), which fixes the charge on the top plates, so the charge that S1 then injects cannot reach them. In hold S3 connects each bottom plate to its output. The OTA convention is OUTP - OUTN = A (INP - INN). Every bench reads the held sample 10 ns before CLK rises. The IP's top level tatsu holds the analog top level tatsu_analog and the self-test sequencer tatsu_selftest, whose HOLD output keeps the clock generator in hold (see Self-test mode).
 
 ## Ports
 
@@ -33,6 +36,12 @@ In track (CLK high) the bottom plates follow the inputs through S1 and the top p
 | IBIAS | input | 10 uA sourced into an NMOS diode |
 | INP, INN | input | differential input, 0.8 Vppd full scale around 0.55 V |
 | OUTP, OUTN | output | held differential output around VOCM, 1 pF load per side |
+| RESETN | input | active-low asynchronous reset of the self-test logic, VDD swing |
+| TEST | input | high at a rising CLK edge requests one droop test |
+| HLEN1, HLEN0 | input | length of the stretched hold: 16, 64, 256 or 1024 clock cycles for 0 to 3 |
+| RECORD | output | high during the clock cycles whose held samples form the droop record |
+
+The subcircuit's pins are, in order, VDD VSS CLK IBIAS INP INN OUTP OUTN RESETN TEST HLEN1 HLEN0 RECORD.
 
 ## Cells
 
@@ -40,13 +49,14 @@ The leaf cells are xschem schematics in cells/, netlisted by the build. The top 
 
 | Cell | Contents |
 |---|---|
-| tatsu_clkgen | cross-coupled NOR non-overlap generator, RC-timed early phase P1E |
+| tatsu_clkgen | cross-coupled NOR non-overlap generator, RC-timed early phase P1E, and an input NAND that holds the clock low while HOLD is high |
 | tatsu_bootdrv | differential bootstrapped inverter, one per boosted phase: two cross-coupled halves with 0.70 pF boost capacitors, precharged from RAIL by switches gated by the other half's output, and cascoded pull-downs |
 | tatsu_boostrail | RAIL fed by a 60 uA mirror of IBIAS, clamped by two stacked nfet_01v8_lvt devices with both gates on the top drain and decoupled by 8.2 pF |
 | tatsu_core | S1 to S4 (nfet_01v8_lvt), three tatsu_bootdrv, a dummy gate load on each driver's unused output and pads that give the three boosted gates equal loads, two 1 pF hold capacitors of four 250 fF units each. Drawn in layout/tatsu_core.tcl, and simulated from its extracted layout |
 | tatsu_ota | two-stage Miller OTA, nfet_01v8_lvt input pair of 121 um2 per device in weak inversion, 10 pF Miller capacitors with nulling resistors, 4 pF on each output, a first-stage common-mode amplifier whose reference is CMC, neutralising capacitors against the track-phase kick |
 | tatsu_cmfb | switched-capacitor CMFB, 0.2 pF sense and 0.4 pF refresh capacitors, refreshed in track and placed across the sense capacitors in hold |
 | tatsu_bias | IBIAS mirrors, VX from a replica of the input pair, VOCM as a resistor divider of an nfet_01v8_lvt diode near its zero temperature coefficient, VCMB from a replica |
+| tatsu_selftest | droop self-test sequencer in SystemVerilog (rtl/tatsu_selftest.sv), synthesised by the kit's stock OpenROAD flow onto sky130_fd_sc_hd (79 cells, 960 transistors) |
 
 The design notes in doc/notes/ record each failure met on the way, with its cause and fix. The review of the plan, with the comparison of the first and the present driver, is kept in doc/design_review.rst, the IP's datasheet (ports, operating conditions, timing, every row over the corners, its curves and the model's use) in [doc/datasheet.md](doc/datasheet.md), and the runs at the crossed corners in doc/crossed_corners.md.
 
@@ -149,9 +159,27 @@ Longer records run on the model from make targets, which write their results wit
     make model-spectrum CORNER=tt     # 4096 held samples near 31/64 fclk
     make model-sweep                  # SFDR against input frequency and amplitude at tt, ss and ff
 
-## Self-test logic bench
+## Self-test mode
 
-The command bench logic (benches/logic.tcl) simulates the sequencer rtl/tatsu_selftest.sv in Icarus, on its RTL and on the gate-level netlist build/selftest/tatsu_selftest.v with the kit's functional cell models, and prints the figures of the locked rows logic_bench and logic_reset. It runs no corner, and fails when Icarus, the netlist or the characterisation file is missing, when a compile fails or a run stops, and when a figure is not printed (tests/logic_test.tcl).
+The droop test holds one sample over a stretched hold while the column ADC goes on converting every clock cycle, so the tester reads the droop from the codes of the record. TEST is taken at a rising CLK edge, with HLEN, and that track phase samples the tester's DC input as usual. From the next falling edge tatsu_selftest raises HOLD for 16, 64, 256 or 1024 cycles, and the clock generator starts no track phase while HOLD is high, because its input NAND holds its clock low. HOLD and RECORD move only on falling edges, while track is already off, so no runt phase can start. RECORD is HOLD, so the conversions while RECORD is high (one at each rising edge) form the record. The first track after HOLD falls is a recovery cycle whose sample the tester discards, and a new test needs TEST seen low at a rising edge after the last one has ended. RESETN clears the sequencer to idle.
+
+rtl/tatsu_selftest.sv has 17 flops (the request and the length on rising edges, the state, the 10-bit count and HOLD on falling edges). The build synthesises it with the stock OpenROAD flow's own synthesis step (flow/netlist.tcl) into build/selftest/tatsu_selftest.v and, through OpenROAD's CDL writer, into build/selftest/tatsu_selftest.spice, a subcircuit of the kit's transistor-level sky130_fd_sc_hd cells (79 cells, 960 transistors), which the benches take from the kit's own SPICE file. The IP's top level tatsu (spice/tatsu.spice) holds tatsu_analog and that netlist. Only the selftest and startup benches simulate tatsu, because the logic costs about five times as much per simulated cycle as the analog circuit. Every other bench simulates tatsu_analog with HOLD tied low by the kit's tie cell sky130_fd_sc_hd__conb_1.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| selftest | tatsu at every corner at 70 C, logic on transistors: reset, a test with HLEN = 0 on +0.4 V, a full-scale step of the input inside the stretched hold, the recovery track and one normal sample | record_cycles, tracks_in_record, droop_mv (first to last sample of the record), g1_change_mv (G1 in the first track after the stretched hold against a normal one), recovery_mv (error of the first normal sample) |
+| startup | tatsu with RESETN released after the supply ramp and no test | cycles |
+| leakage | tatsu_analog at every corner at 70 C, HOLD raised after the fifth falling edge and the clock then stopped, 1.024 ms of stretched hold | drift of G2, of the dummy outputs that gate the precharge switches, of CMC, of each top plate, of the precharged plates against RAIL and of the held output |
+| logic | Icarus, the sequence bench and the reset test on the RTL and on build/selftest/tatsu_selftest.v with the kit's functional cell models | failures, reset_unknowns |
+| flow | the stock flow (sky130hd) on tatsu_selftest through routing, on one core (flow/run.tcl, flow/config.mk, flow/tatsu_selftest.sdc), then OpenROAD on the final database with one Liberty corner at a time and the 5 % derate | violations (routing DRC, antenna and unrouted nets), setup_slack_ns, hold_slack_ns, worst of ss_n40C_1v28 and ff_100C_1v65 |
+
+The clock generator gates CLK at its input, so a stopped clock leaves the analog nodes of a stretched hold as a running one would. The leakage bench uses that to integrate the whole 1.024 ms in long steps, and reads each floating node's drift where the plan read its current, which takes in how the leakage moves with the node's voltage. Its margins are 0.1 V on G2 and on the dummy outputs, 20 mV on CMC, 1 mV on each top plate, 5 mV on the precharged plates and one LSB (0.78 mV) on the held output. The bench lowers gmin to 1e-15 S, because the default would leak more than the devices (doc/notes/selftest-leakage-gmin.md). The 1024-cycle test runs on transistors outside CI, once per corner, from
+
+    make selftest-long
+
+which writes doc/selftest_long.md with every run's command, status, figures and rows.
+
+The flow's timing assumes that the tester moves TEST, HLEN and RESETN 0 to 200 ns after a rising CLK edge and strobes RECORD at the rising edge, and that HOLD and RECORD must settle 100 ns before it. The kit's cells have Liberty views only at 1.28 V and above, so the flow closes timing there, and the selftest and startup benches show the synthesised netlist working at 1.1 to 1.4 V. The netlist counts wrongly under trapezoidal integration (doc/notes/flow-trapezoidal-flops.md), so every deck runs with gear.
 
 The sequence bench (benches/logic/tatsu_selftest_tb.sv) connects HOLD to the model, with the tt characterisation of tests/cases/model_char_tt.txt and a droop of -200 V/s, and drives a second model with HOLD tied low from the same input. A reference sequence in the testbench follows TEST and HLEN at each rising edge. Each check that fails adds one to failures and prints one line.
 
@@ -169,7 +197,7 @@ The conversion is an ideal 10-bit quantiser over 0.8 Vppd (1 LSB = 0.78 mV) that
 
 The reset test (benches/logic/tatsu_reset_tb.sv) starts with every flop unknown, asserts RESETN before the first clock edge and releases it two cycles later, runs a 16-cycle test, and counts HOLD and RECORD when unknown or floating at 106 instants (5 ns after each edge and in the middle of each phase) into reset_unknowns.
 
-The fault tests/faults/selftest_hold_rising_edge.patch clocks the sequencer's state on the rising edge of CLK, and must fail logic_bench.
+The fault tests/faults/selftest_hold_rising_edge.patch clocks the sequencer's state, count and HOLD on the rising edge of CLK, so HOLD moves as a track phase begins, and must fail logic_bench.
 
 ## Setting up
 
@@ -196,14 +224,15 @@ which uses signoff/crossed/tatsu_crossed.toml and writes doc/crossed_corners.md 
 | Tool | Use |
 |---|---|
 | signoff | the sign-off. It simulates every row of signoff/tatsu.limits.toml at its corners and holds it to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
-| ngspice 45 | every simulation, one thread per run, Gear integration |
+| ngspice 45 | every simulation, one thread per run, Gear integration, the KLU solver in every transient deck |
 | xschem | netlists the leaf schematics (cells/xschemrc adds cells/ to the kit's library path) |
 | tclsh 8.6 with tcllib | the measurement scripts in meas/ and their tests in tests/ |
 | gnuplot (Debian's gnuplot-nox) | the plots in doc/ |
 | Icarus Verilog 13 (iverilog, vvp) | runs the real-number model in the model benches and the model targets, and the logic bench |
+| Yosys and OpenROAD, with the kit's stock OpenROAD flow ($FLOW_HOME, platform sky130hd) | synthesise tatsu_selftest for the build and take it through routing in the flow bench; the flow needs the Debian package time |
 | Magic | draws the core from layout/tatsu_core.tcl with the kit's device generators, and extracts it inside signoff |
 | netgen and KLayout | LVS and the kit's DRC deck, run by signoff. KLayout's Python module ($PYTHON_EXE) draws doc/core_layout.png |
-| SKY130 (sky130A under PDK_ROOT) | device models, xschem symbols and Magic's technology |
+| SKY130 (sky130A under PDK_ROOT) | device models, xschem symbols, Magic's technology, and the sky130_fd_sc_hd cells' Liberty, Verilog and transistor-level SPICE |
 
 ## Simulation cost
 
