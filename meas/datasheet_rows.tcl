@@ -18,6 +18,11 @@ proc row_source {name} {
         model_agreement { return "model against the extracted core" }
         model_sfdr { return "model" }
         noise { return "extracted core, estimate from .noise and kT/C" }
+        logic_bench - logic_reset { return "RTL and gate-level netlist in Icarus" }
+        flow_violations - flow_setup_slack - flow_hold_slack { return "routed block from the stock flow" }
+        startup - selftest_record - selftest_no_track - selftest_droop - selftest_g1_change - selftest_recovery {
+            return "extracted core, logic on transistors"
+        }
         default { return "extracted core" }
     }
 }

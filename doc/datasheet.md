@@ -12,6 +12,12 @@ Tatsu is a fully differential bottom-plate track-and-hold with flip-around hold 
 | IBIAS | input | bias current, 10 uA sourced into an NMOS diode |
 | INP, INN | input | differential input, 0.8 Vppd full scale around 0.55 V |
 | OUTP, OUTN | output | held differential output around VOCM, 1 pF load per side |
+| RESETN | input | active-low asynchronous reset of the self-test logic, VDD swing |
+| TEST | input | high at a rising CLK edge requests one droop test |
+| HLEN1, HLEN0 | input | length of the stretched hold, 16, 64, 256 or 1024 clock cycles for 0 to 3 |
+| RECORD | output | high during the clock cycles whose held samples form the droop record |
+
+The subcircuit tatsu in spice/tatsu.spice has the pins VDD VSS CLK IBIAS INP INN OUTP OUTN RESETN TEST HLEN1 HLEN0 RECORD, in that order. With TEST low the self-test logic stays idle and the IP behaves as below.
 
 In track (CLK high) the outputs are shorted together at the output common mode. The sample is taken when G1E falls, a few nanoseconds after CLK falls, and every bench reads the held value 10 ns before CLK rises again.
 
@@ -95,7 +101,7 @@ The spectrum of the sfdr bench's 64 held samples of a 0.8 Vppd tone at 31/64 fcl
 
 ![Spectrum of 64 held samples at tt](sfdr_tt.png)
 
-The held error against DC differential input is below 1 mV at tt and 2 mV at ff, and flat within 0.2 mV at ss (held bench at 19 inputs per corner, `make held-error-plot` on the design of commit 3b370d5, whose circuits are those of b8fed47, extracted core). Its S shape lies in the pedestal, not in the OTA's gain, which falls by only 5 to 10 % out to 0.4 V of output:
+The held error against DC differential input reaches about 1.1 mV at tt and 2.1 mV at ff at 0.4 V, and stays within 0.08 mV at ss (held bench at 19 inputs per corner, `make held-error-plot` on commit e5ac1e0, extracted core). Its S shape lies in the pedestal, not in the OTA's gain, which falls by only 5 to 10 % out to 0.4 V of output:
 
 ![Held error against DC input](held_error.png)
 
@@ -103,11 +109,11 @@ The boosted level of the switch gates rises by 60 to 70 mV from 1.1 to 1.4 V, wi
 
 ![Boosted gate level against supply](gate_level.png)
 
-The on-resistance of S1 at the boosted gate level rises with the input, and this rise makes the track phase's small distortion. The curves are the model's characterisation at each corner (the devices of S1 from the extracted netlist, their gate at the level that the whole circuit reaches, from the characterisation files of the CI run of commit b8fed47, drawn by `make ron-plot` with their paths):
+The on-resistance of S1 at the boosted gate level rises with the input, and this rise makes the track phase's small distortion. The curves are the model's characterisation at each corner (the devices of S1 from the extracted netlist, their gate at the level that the whole circuit reaches, from the characterisation files that `make model-sweep` wrote on commit e5ac1e0, drawn by `make ron-plot`):
 
 ![On-resistance of S1 against input](ron_s1.png)
 
-The SFDR against input frequency of a full-scale tone comes from the real-number model, not from the transistors (`make model-sweep` on the design of commit 6e45d31, whose circuits and model are those of b8fed47, 256 held samples a point, every point in doc/model_results.md). The OTA's slew there was still read from the largest derivative, 2 to 5 % higher than now, which does not change the settled held value. The model reads 62.3 dB at ff near fclk/4, where the held error's static curve is steepest, and at least 67.5 dB at tt and 74.7 dB at ss. Against the transistors at 31/64 fclk it is about 3 dB pessimistic at ff and 6 dB optimistic at ss (Performance above, Real-number model below), so these curves show the trend with frequency, not a guaranteed figure:
+The SFDR against input frequency of a full-scale tone comes from the real-number model, not from the transistors (`make model-sweep` on commit e5ac1e0, 256 held samples a point, every point in doc/model_results.md). The model reads 64.4 to 65.1 dB at ff over the whole band, where the held error's static curve is steepest, 73.8 to 76.1 dB at tt and 80.1 to 84.9 dB at ss. Against the transistors at 31/64 fclk it is about 5 dB pessimistic at tt, 5 dB optimistic at ss and within 1.5 dB at ff (Performance above, Real-number model below), so these curves show the trend with frequency, not a guaranteed figure:
 
 ![SFDR against input frequency, real-number model](model_sfdr_fin.png)
 
