@@ -24,7 +24,10 @@ vpass065 pass065 0 0.65
 vpass055 pass055 0 0.55
 xcore pass075 pass075 topp topn pass055 pass055 pass065 p1 p1b p1e p1eb p2 p2b rail vdd 0 tatsu_core
 
-.tran 0.05n 3.03u
+* the boosted edges are resolved by the error control at reltol 1e-4, so the
+* 0.2 ns bound only keeps the peaks' reading within a millivolt
+.option reltol=1e-4
+.tran 0.05n 3.03u 0 0.2n
 
 .control
 save xcore.g1 xcore.g1e xcore.g2 vdd

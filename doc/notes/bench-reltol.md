@@ -19,4 +19,7 @@ At reltol 1e-4 with a 10 ns bound each figure lies within 4 uV (0.03 dB) of the 
 
 ## Fix
 
-Every deck that reads held samples (function, sfdr, supply, held, kick, startup, selftest, the model's pedestal deck, and the sfdr record that the model bench simulates) and the leakage bench run at reltol 1e-4, and the held-sample decks bound the step at 10 ns instead of 1 ns. The bootdrv, core, overstress and stability decks keep their own steps and the default tolerance.
+Every deck that reads held samples (function, sfdr, supply, held, kick, startup, selftest, the model's pedestal deck, and the sfdr record that the model bench simulates) and the leakage bench run at reltol 1e-4, and the held-sample decks bound the step at 10 ns instead of 1 ns. The overstress, stability and bootdrv_long decks keep their own steps and the default tolerance.
+
+The bootdrv bench had run at a 50 ps bound throughout its 4 us. The same deck at tt (`signoff sim`, after commit 212f5e5) gave a lowest gate level of 1.6960 V, a highest of 1.7927 V, a non-overlap of 7.643 ns and a slowest edge of 2.368 ns in 57 s. At reltol 1e-4 with a 0.2 ns bound it gave 1.6959 V, 1.7915 V, 7.633 ns and 2.375 ns in 18 s, and with a 1 ns bound 1.6963 V, 1.7919 V, 7.634 ns and 2.387 ns in 6.5 s. The bootdrv and core decks now run at reltol 1e-4 with the 0.2 ns bound.
+
