@@ -1,6 +1,6 @@
 # Tatsu
 
-Tatsu is a fully differential track-and-hold on SKY130 for the 10-bit column ADC of a low-voltage image sensor. It samples at 1 MS/s from a 1.1 to 1.4 V supply over 0 to 70 C. Each side samples its input on the bottom plate of a 1 pF cap_mim_m3_1 capacitor, which is flipped around a two-stage Miller OTA in hold, so the held output equals the sampled input with no capacitor ratio in the gain. At 1.1 V a plain clock leaves an NMOS switch with no overdrive near mid-rail, so every sampling switch is driven by a differential bootstrapped inverter that lifts its gate above VDD. Its two halves precharge each other's boost capacitor from an internal rail of about 0.95 V, and the same rail kicks the bottom plates. The rail is clamped by a cascoded diode-connected pair of low-threshold NMOS devices, so the boosted level stays inside the 1.56 to 1.90 V window at the locked corners at both supply ends, does not depend on how long the gate was off, and no clamp ever discharges a gate while it is high. A switched-capacitor loop sets the output common mode, and the references are made inside the block from the bench bias current and referred to VSS. The core (the switches, the drivers and the hold capacitors) is drawn, and every bench simulates its extracted layout with the other cells as schematics.
+Tatsu is a fully differential track-and-hold on SKY130 for the 10-bit column ADC of a low-voltage image sensor. It samples at 1 MS/s from a 1.1 to 1.4 V supply over 0 to 70 C. Each side samples its input on the bottom plate of a 1 pF cap_mim_m3_1 capacitor, which is flipped around a two-stage Miller OTA in hold, so the held output equals the sampled input with no capacitor ratio in the gain. At 1.1 V a plain clock leaves an NMOS switch with no overdrive near mid-rail, so every sampling switch is driven by a differential bootstrapped inverter that lifts its gate above VDD. Its two halves precharge each other's boost capacitor from an internal rail of about 0.95 V, and the same rail kicks the bottom plates. The rail is clamped by a cascoded diode-connected pair of low-threshold NMOS devices, so the boosted level stays inside the 1.56 to 1.90 V window at the locked corners at both supply ends, does not depend on how long the gate was off, and no clamp ever discharges a gate while it is high. A switched-capacitor loop sets the output common mode, and the references are made inside the block from the bench bias current and referred to VSS. A self-test mode holds one sample for 16 to 1024 clock cycles on request while the column ADC goes on converting, so the tester reads the droop from the codes. The core (the switches, the drivers and the hold capacitors) is drawn, and every bench simulates its extracted layout with the other cells as schematics.
 
 ## Block diagram
 
@@ -209,9 +209,11 @@ The tests of the measurement scripts run with:
 
     make test
 
-CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs `make check`: it netlists every schematic, draws the core (`make layout`), runs `signoff run` on every configuration in signoff/ (tatsu.toml for the whole circuit, tatsu_core.toml for the drawn core), prints signoff/pending and runs the tests. Only a last line of SIGNOFF PASS is a sign-off, and tatsu.toml ends in SIGNOFF OPEN while rows stand in signoff/pending. The layout picture is redrawn with `make layout-plot`. One bench at one corner runs with `make sim BENCH=function CORNER=ss`, and the gate-drive window of the drivers at its five points with `make driver-window`.
+CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs `make check`: it netlists every schematic, synthesises the self-test logic into build/selftest/, draws the core (`make layout`), runs `signoff run` on every configuration in signoff/ (tatsu.toml for the whole circuit, tatsu_core.toml for the drawn core), prints signoff/pending and runs the tests. Only a last line of SIGNOFF PASS is a sign-off, and tatsu.toml ends in SIGNOFF OPEN while rows stand in signoff/pending. The layout picture is redrawn with `make layout-plot`. One bench at one corner runs with `make sim BENCH=function CORNER=ss`, and the gate-drive window of the drivers at its five points with `make driver-window`.
 
 Each bench also runs alone at one corner, with no mismatch seeds, in a folder of its own under build/bench/, for example `make bench-held CORNER=ss` or `make bench-model CORNER=tt`. The datasheet's plots of the gate level against supply and of the held error against DC input are redrawn from their simulations by `make gate-level-plot` and `make held-error-plot`, and the plot of Ron of S1 by `make ron-plot` from the characterisation files of the model targets.
+
+The self-test logic alone goes through the stock flow with `make flow`, which writes into build/flow/, and its 1024-cycle droop test on transistors runs at every corner with `make selftest-long` (about two hours a corner, the three corners at once).
 
 The crossed corners (ss at 1.4 V, ff at 1.1 V, and ss with low and ff with high resistance and capacitance at both supply ends) are run outside CI, each block on its shortest bench, by
 
