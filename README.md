@@ -163,7 +163,7 @@ Longer records run on the model from make targets, which write their results wit
 
 The droop test holds one sample over a stretched hold while the column ADC goes on converting every clock cycle, so the tester reads the droop from the codes of the record. TEST is taken at a rising CLK edge, with HLEN, and that track phase samples the tester's DC input as usual. From the next falling edge tatsu_selftest raises HOLD for 16, 64, 256 or 1024 cycles, and the clock generator starts no track phase while HOLD is high, because its input NAND holds its clock low. HOLD and RECORD move only on falling edges, while track is already off, so no runt phase can start. RECORD is HOLD, so the conversions while RECORD is high (one at each rising edge) form the record. The first track after HOLD falls is a recovery cycle whose sample the tester discards, and a new test needs TEST seen low at a rising edge after the last one has ended. RESETN clears the sequencer to idle.
 
-rtl/tatsu_selftest.sv has 17 flops (the request and the length on rising edges, the state, the 10-bit count and HOLD on falling edges). The build synthesises it with the stock OpenROAD flow's own synthesis step (flow/netlist.tcl) into build/selftest/tatsu_selftest.v and, through OpenROAD's CDL writer, into build/selftest/tatsu_selftest.spice, a subcircuit of the kit's transistor-level sky130_fd_sc_hd cells (79 cells, 960 transistors), which the benches take from the kit's own SPICE file. The IP's top level tatsu (spice/tatsu.spice) holds tatsu_analog and that netlist. Only the selftest and startup benches simulate tatsu, because the logic costs about five times as much per simulated cycle as the analog circuit. Every other bench simulates tatsu_analog with HOLD tied low by the kit's tie cell sky130_fd_sc_hd__conb_1.
+rtl/tatsu_selftest.sv has 17 flops (the request and the length on rising edges, the state, the 10-bit count and HOLD on falling edges). The build synthesises it with the stock OpenROAD flow's own synthesis step (flow/netlist.tcl) into build/selftest/tatsu_selftest.v and, through OpenROAD's CDL writer, into build/selftest/tatsu_selftest.spice, a subcircuit of the kit's transistor-level sky130_fd_sc_hd cells (79 cells, 960 transistors), which the benches take from the kit's own SPICE file. The IP's top level tatsu (spice/tatsu.spice) holds tatsu_analog and that netlist. Only the selftest and startup benches simulate tatsu, because the logic costs about six times as much per simulated cycle as the analog circuit. Every other bench simulates tatsu_analog with HOLD tied low by the kit's tie cell sky130_fd_sc_hd__conb_1.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -213,7 +213,7 @@ CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs
 
 Each bench also runs alone at one corner, with no mismatch seeds, in a folder of its own under build/bench/, for example `make bench-held CORNER=ss` or `make bench-model CORNER=tt`. The datasheet's plots of the gate level against supply and of the held error against DC input are redrawn from their simulations by `make gate-level-plot` and `make held-error-plot`, and the plot of Ron of S1 by `make ron-plot` from the characterisation files of the model targets.
 
-The self-test logic alone goes through the stock flow with `make flow`, which writes into build/flow/, and its 1024-cycle droop test on transistors runs at every corner with `make selftest-long` (about two hours a corner, the three corners at once).
+The self-test logic alone goes through the stock flow with `make flow`, which writes into build/flow/, and its 1024-cycle droop test on transistors runs at every corner with `make selftest-long` (about 70 minutes of one core a corner, the three corners at once).
 
 The crossed corners (ss at 1.4 V, ff at 1.1 V, and ss with low and ff with high resistance and capacitance at both supply ends) are run outside CI, each block on its shortest bench, by
 
