@@ -1,6 +1,6 @@
 # Tatsu datasheet
 
-Tatsu is a fully differential bottom-plate track-and-hold with flip-around hold for a 10-bit column ADC, on SKY130. Its sampling switches are low-threshold NMOS devices whose gates are lifted above VDD by differential bootstrapped inverters fed from an internal clamped rail, so it samples a 0.8 Vppd input around 0.55 V from a supply as low as 1.1 V. The switches, drivers and hold capacitors form a drawn core of 165.5 by 62.0 um, and every transistor figure here comes from its extracted layout with the other cells as schematics. A real-number model of the whole IP, characterised from the same netlists at each corner, serves long simulations of the column ADC, and the figures that come from it are marked as the model's.
+Tatsu is a fully differential bottom-plate track-and-hold with flip-around hold for a 10-bit column ADC, on SKY130. Its sampling switches are low-threshold NMOS devices whose gates are lifted above VDD by differential bootstrapped inverters fed from an internal clamped rail, so it samples a 0.8 Vppd input around 0.55 V from a supply as low as 1.1 V. The switches, drivers and hold capacitors form a drawn core of 165.5 by 62.0 um, and every transistor figure here comes from its extracted layout with the other cells as schematics. A self-test mode stretches the hold on request so that the tester reads the droop from the column ADC's codes. A real-number model of the whole IP, characterised from the same netlists at each corner, serves long simulations of the column ADC, and the figures that come from it are marked as the model's.
 
 ## Ports
 
@@ -35,7 +35,7 @@ In track (CLK high) the outputs are shorted together at the output common mode. 
 
 ## Timing
 
-The clock generator derives the phases from CLK. All times are at the switch gates, after the drivers, from the bootdrv bench of the clean-clone CI runs of commits 07c01df and b8fed47, which gave the same figures (`signoff run signoff/tatsu.toml`, extracted core).
+The clock generator derives the phases from CLK. All times are at the switch gates, after the drivers, from the bootdrv bench of the clean-clone CI run of commit 8be7d14 (`signoff run signoff/tatsu.toml`, extracted core, reltol 1e-4 with a 0.2 ns step bound).
 
 | Quantity | Budget | tt, 1.2 V, 27 C | ss, 1.1 V, 0 C | ff, 1.4 V, 70 C |
 |---|---|---|---|---|
@@ -43,61 +43,72 @@ The clock generator derives the phases from CLK. All times are at the switch gat
 | shortest non-overlap of G1 and G2 | 2 to 15 ns | 7.6 ns | 18.6 ns (over) | 3.9 ns |
 | hold window (G2 high) | at least 460 ns | 487 ns | 472 ns | 493 ns |
 | slowest boosted edge, 10 to 90 % | at most 5 ns | 2.4 ns | 3.6 ns | 1.8 ns |
-| lowest boosted gate level after the edge of its phase | 1.66 V (ss) or 1.56 V (ff) to 1.90 V | 1.696 V | 1.682 V | 1.750 V |
-| highest boosted level, overshoot included | at most 1.90 V | 1.792 V | 1.757 V | 1.862 V |
+| lowest boosted gate level after the edge of its phase | 1.66 V (ss) or 1.56 V (ff) to 1.90 V | 1.696 V | 1.682 V | 1.751 V |
+| highest boosted level, overshoot included | at most 1.90 V | 1.792 V | 1.757 V | 1.865 V |
 | driver rail | | 0.961 V | 0.935 V | 1.012 V |
 
-The boosted level follows the supply only in part, by about 0.2 V/V through the rail. At the other supply end the same bench gives 1.740 V at ss, 1.4 V and 1.679 V at ff, 1.1 V, and after 1024 idle clock cycles the first track phase reaches 1.694 V at ss, 1.1 V (bootdrv_long bench). The input is sampled when G1E falls, about 3 ns after CLK falls at tt. Every bench reads the held output 10 ns before CLK rises. The hold loop's unity-gain frequency and slew rate, which set the settling within the hold window, are in the model's characterisation below.
+The boosted level follows the supply only in part, by about 0.2 V/V through the rail. At the other supply end the same bench gives 1.740 V at ss, 1.4 V and 1.679 V at ff, 1.1 V, and after 1024 idle clock cycles the first track phase reaches 1.692 V at ss, 1.1 V (bootdrv_long bench). The input is sampled when G1E falls, about 3 ns after CLK falls at tt. Every bench reads the held output 10 ns before CLK rises. The hold loop's unity-gain frequency and slew rate, which set the settling within the hold window, are in the model's characterisation below.
 
 The non-overlap at ss is 3.6 ns over the plan's budget, because the drawn wiring slows the drivers' delay path (doc/notes/layout-driver-delay-wiring.md). The hold window, which the budget protects, keeps 12 ns over its 460 ns.
 
 ## Supply current
 
-The whole circuit draws 373 uA at tt, 1.2 V, 27 C with a full-scale tone (supply bench of the same CI runs). The clock generator, the three drivers and their rail take 78 uA of it in the bootdrv bench at tt, of which the rail's shunt clamp and its reference take 70 uA, so the OTA, the CMFB and the bias take about 295 uA.
+The whole circuit draws 373 uA at tt, 1.2 V, 27 C with a full-scale tone (supply bench of the same CI run). The clock generator, the three drivers and their rail take 78 uA of it in the bootdrv bench at tt, of which the rail's shunt clamp and its reference take 70 uA, so the OTA, the CMFB and the bias take about 295 uA.
 
 ## Performance
 
 <!-- performance table, written by meas/datasheet_rows.tcl -->
-The figures come from the clean-clone CI run of commit b8fed47 (`signoff run signoff/tatsu.toml` inside `bash .ci/run`), from the whole circuit with the extracted core and the other cells as schematics, or from the real-number model characterised there where the source says so. Min and max are taken over every corner and every point of the row (supply, input or seed), and typ is the worst figure at tt. A row whose figure is not met is marked so and listed in signoff/pending.
+The figures come from the clean-clone CI run of commit 8be7d14 (`signoff run signoff/tatsu.toml` inside `bash .ci/run`), from the whole circuit with the extracted core and the other cells as schematics, or from the real-number model characterised there where the source says so. Min and max are taken over every corner and every point of the row (supply, input or seed), and typ is the worst figure at tt. A row whose figure is not met is marked so and listed in signoff/pending.
 
 | Row | Limit | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| function_tt | at most 4 | 1.374 | 1.374 | 1.374 | mV | extracted core |
-| function | at most 4 | 0.7149 | 1.374 | 2.292 | mV | extracted core |
-| sfdr | at least 58 | 69.12 | 75.35 | 75.35 | dB | extracted core |
-| sfdr_stretch | at least 66 | 75.35 | 75.35 | 75.35 | dB | extracted core, stretch goal |
-| supply_current | at most 400 | 372.6 | 372.6 | 372.6 | uA | extracted core |
-| held_error | at most 4 | 0.003349 | 0.9488 | 1.869 | mV | extracted core |
-| held_error_mismatch | at most 4 | 0.0032 |  | 3.565 | mV | extracted core |
+| function_tt | at most 4 | 1.373 | 1.373 | 1.373 | mV | extracted core |
+| function | at most 4 | 0.6602 | 1.373 | 2.309 | mV | extracted core |
+| sfdr | at least 58 | 65.62 | 79.41 | 79.41 | dB | extracted core |
+| sfdr_stretch | at least 66 | 79.41 | 79.41 | 79.41 | dB | extracted core, stretch goal |
+| supply_current | at most 400 | 372.5 | 372.5 | 372.5 | uA | extracted core |
+| held_error | at most 4 | 0.003353 | 1.129 | 2.109 | mV | extracted core |
+| held_error_mismatch | at most 4 | 0.0023 |  | 4.215 | mV | extracted core, not met |
 | pm_ota | at least 55 | 65.91 | 67.21 | 68.35 | deg | extracted core |
 | pm_cmfb | at least 55 | 58.9 | 58.9 | 62.22 | deg | extracted core |
 | noise | at most 150 | 144.2 | 155.9 | 169.7 | uVrms | extracted core, estimate from .noise and kT/C, not met |
-| overstress | at most 1.95 | 1.836 | 1.836 | 1.853 | V | extracted core |
-| startup | at most 10 | 1 | 1 | 1 | cycles | extracted core |
-| model_agreement | at most 3 | 0.296 | 0.296 | 5.953 | dB | model against the extracted core, not met |
-| logic_bench | at most 0 | | | | count | no figure in this run |
-| logic_reset | at most 0 | | | | count | no figure in this run |
-| flow_violations | at most 0 | | | | count | no figure in this run |
-| flow_setup_slack | at least 0 | | | | ns | no figure in this run |
-| flow_hold_slack | at least 0 | | | | ns | no figure in this run |
+| overstress | at most 1.95 | 1.836 | 1.836 | 1.852 | V | extracted core |
+| startup | at most 10 | 1 | 1 | 1 | cycles | extracted core, logic on transistors |
+| model_agreement | at most 3 | 1.184 | 5.45 | 5.496 | dB | model against the extracted core, not met |
+| logic_bench | at most 0 | 0 | 0 | 0 | count | RTL and gate-level netlist in Icarus |
+| logic_reset | at most 0 | 0 | 0 | 0 | count | RTL and gate-level netlist in Icarus |
+| flow_violations | at most 0 | 0 | 0 | 0 | count | routed block from the stock flow |
+| flow_setup_slack | at least 0 | 292.9 | 292.9 | 292.9 | ns | routed block from the stock flow |
+| flow_hold_slack | at least 0 | 0.1202 | 0.1202 | 0.1202 | ns | routed block from the stock flow |
 | review_gate_level_ss | at least 1.66 | 1.682 |  | 1.74 | V | extracted core |
-| review_gate_level_ff | at least 1.56 | 1.679 |  | 1.75 | V | extracted core |
-| review_gate_ceiling | at most 1.90 | 1.836 | 1.836 | 1.862 | V | extracted core |
-| review_gate_droop | at most 10 | 2.702 | 2.774 | 2.878 | mV | extracted core |
-| review_idle_level_ss | at least 1.66 | 1.694 |  | 1.694 | V | extracted core |
-| review_idle_level_ff | at least 1.56 | 1.69 |  | 1.757 | V | extracted core |
-| review_idle_ceiling | at most 1.90 | 1.829 |  | 1.859 | V | extracted core |
-| review_kick | at most 4 | 0.994 | 2.367 | 3.548 | mV | extracted core |
-| review_output_cm | at least 0.50, at most 0.60 | 0.531 | 0.5439 | 0.5541 | V | extracted core |
-| review_cm_error | at most 20 | 0.2728 | 0.2787 | 6.847 | mV | extracted core |
-| model_sfdr | at least 58 | 67.56 | 75.65 | 75.65 | dB | model |
+| review_gate_level_ff | at least 1.56 | 1.679 |  | 1.751 | V | extracted core |
+| review_gate_ceiling | at most 1.90 | 1.836 | 1.836 | 1.865 | V | extracted core |
+| review_gate_droop | at most 10 | 2.704 | 2.779 | 2.882 | mV | extracted core |
+| review_idle_level_ss | at least 1.66 | 1.692 |  | 1.692 | V | extracted core |
+| review_idle_level_ff | at least 1.56 | 1.69 |  | 1.763 | V | extracted core |
+| review_idle_ceiling | at most 1.90 | 1.828 |  | 1.859 | V | extracted core |
+| review_kick | at most 4 | 0.3487 | 1.666 | 2.836 | mV | extracted core |
+| review_output_cm | at least 0.50, at most 0.60 | 0.5306 | 0.5439 | 0.5542 | V | extracted core |
+| review_cm_error | at most 20 | 0.2675 | 0.2759 | 7.324 | mV | extracted core |
+| model_sfdr | at least 58 | 64.44 | 73.96 | 79.65 | dB | model |
+| selftest_record | at most 0.01 | 1e-05 | 1.7e-05 | 5.7e-05 | cycles | extracted core, logic on transistors |
+| selftest_no_track | at most 0 | 0 | 0 | 0 | count | extracted core, logic on transistors |
+| selftest_droop | at most 0.2 | 0 | 0 | 0 | mV | extracted core, logic on transistors |
+| selftest_g1_change | at most 10 | 0.075 | 0.265 | 0.265 | mV | extracted core, logic on transistors |
+| selftest_recovery | at most 4 | 0.2795 | 1.237 | 2.078 | mV | extracted core, logic on transistors |
+| leakage_g2 | at most 0.1 | 0.003134 | 0.004568 | 0.009379 | V | extracted core |
+| leakage_dummy | at most 0.1 | 0.00332 | 0.004803 | 0.009494 | V | extracted core |
+| leakage_cmc | at most 20 | 0.016 | 0.0167 | 0.022 | mV | extracted core |
+| leakage_top | at most 1 | 0.0411 | 0.0411 | 0.0586 | mV | extracted core |
+| leakage_plate | at most 5 | 0.0006363 | 0.001912 | 0.001912 | mV | extracted core |
+| leakage_output | at most 0.78 | 0.0001 | 0.0001 | 0.0002 | mV | extracted core |
 <!-- end of the performance table -->
 
-The row model_sfdr is the project's own. The others are the specification's, and the review rows of the project (review_*) check the cases of doc/design_review.rst.
+The rows model_sfdr, review_*, selftest_* and leakage_* are the project's own, and the others are the specification's. The review rows check the cases of doc/design_review.rst, and the self-test rows are described under Self-test mode below.
 
 ## Curves
 
-The spectrum of the sfdr bench's 64 held samples of a 0.8 Vppd tone at 31/64 fclk at tt has its largest spur at the fifth harmonic (`make sfdr CORNER=tt`, extracted core, CI run of commit b8fed47):
+The spectrum of the sfdr bench's 64 held samples of a 0.8 Vppd tone at 31/64 fclk at tt has its largest spur at the third harmonic, aliased to bin 29, 79.4 dB below the fundamental (the sfdr bench's record in the clean-clone CI run of commit 8be7d14, extracted core, drawn by meas/spectrum_plot.tcl as `make sfdr CORNER=tt` does):
 
 ![Spectrum of 64 held samples at tt](sfdr_tt.png)
 
@@ -117,6 +128,39 @@ The SFDR against input frequency of a full-scale tone comes from the real-number
 
 ![SFDR against input frequency, real-number model](model_sfdr_fin.png)
 
+## Self-test mode
+
+The droop test holds one sample over a stretched hold while the column ADC goes on converting, so the tester reads the droop from the codes of the record. The sequencer tatsu_selftest takes TEST and HLEN at a rising CLK edge, lets that track phase sample the input as usual, and raises HOLD and RECORD at the next falling edge for N = 16, 64, 256 or 1024 cycles (HLEN = 0 to 3). While HOLD is high the clock generator starts no track phase. The ADC converts at each rising edge, so with the test taken at rising edge k the sequence is:
+
+| Rising edge | Track phase | HOLD and RECORD after the falling edge before it | The ADC converts |
+|---|---|---|---|
+| k | normal, samples the test input | low | the sample of track k - 1 |
+| k + 1 to k + N | none | high from the falling edge after k | the test sample, N times: the record |
+| k + N + 1 | recovery, its sample is discarded | low from the falling edge after k + N | the test sample once more |
+| k + N + 2 | normal | low | the recovery sample, discarded |
+| k + N + 3 | normal | low | the first normal sample |
+
+HOLD and RECORD move only on falling edges. A new test needs TEST seen low at a rising edge after the last test has ended, so a TEST held high starts one test, and a TEST pulse inside a test is ignored. RESETN clears the sequencer to idle with HOLD and RECORD low, and a reset inside a test ends the stretched hold at once.
+
+| Tester timing | Value |
+|---|---|
+| TEST, HLEN and RESETN change | 0 to 200 ns after a rising CLK edge, the flow's constraint |
+| HOLD and RECORD settle | 100 ns before the rising edge, the flow's constraint; 1.2 to 3.0 ns after CLK falls, on transistors at 70 C |
+| flow timing, ss_n40C_1v28 and ff_100C_1v65 with a 5 % derate | worst setup slack 292.87 ns, worst hold slack 0.12 ns |
+
+The droop of a good part is far below one LSB of the column ADC (0.78 mV over 0.8 Vppd). In the clean-clone CI run of commit 8be7d14 (extracted core, the logic's synthesised netlist on the kit's transistor-level cells, 70 C) the 16-cycle test reads no droop at any corner, because the held output stays within the simulator's 1 uV voltage tolerance, the first normal sample after the recovery track is within 2.08 mV of a full-scale step that came inside the stretched hold, and G1 in the recovery track lies within 0.27 mV of a normal track. The leakage bench of the same run holds tatsu_analog in a 1.024 ms stretched hold with the clock stopped and reads these drifts, worst over tt, ss and ff at 70 C:
+
+| Node | Drift over 1.024 ms | Margin |
+|---|---|---|
+| G2, the boosted gate of S3 | 9.4 mV (ff) | 0.1 V |
+| dummy outputs of the G1 and G1E drivers, which gate the precharge switches | 9.5 mV (ff) | 0.1 V |
+| CMC, not refreshed | 0.022 mV (ff) | 20 mV |
+| each top plate | 0.059 mV (ss) | 1 mV |
+| precharged boost plates against RAIL | 0.002 mV (tt) | 5 mV |
+| held differential output | under 1 uV | 0.78 mV |
+
+The whole 1024-cycle test on transistors (`make selftest-long` on the design of commit 0d41870, whose circuits are those of that CI run, doc/selftest_long.md) gives a record of exactly 1024 cycles with no track phase inside it at tt, ss and ff, a droop under 1 uV over the record, G1 in the recovery track within 4.3 mV of a normal track, and the first normal sample within 2.10 mV.
+
 ## Real-number model
 
 model/tatsu_model.sv models the whole IP for simulations of the column ADC that are too long for transistors. It is one module, tatsu_model, with the IP's pins, the analog ones as reals:
@@ -127,23 +171,23 @@ model/tatsu_model.sv models the whole IP for simulations of the column ADC that 
 | RSOURCE | 100.0 | resistance of the source on each input pin, ohm |
 | TICK | 5.0 | longest integration step while the inputs stand still, ns |
 
-The inputs are taken as moving linearly between their changes, so a testbench should update them at least every nanosecond for a tone near Nyquist (model/tatsu_record_tb.sv uses 1 ns). The model stops with a message on a characterisation file that is missing, garbled or has a hole, and at a supply 5 mV or more away from the one it was characterised at. It counts the look-ups that fall outside its tables and prints the count at the end. A characterisation file is written at a corner by the model_sfdr bench, for example by `make build/model/tatsu_char_tt.txt`. The main figures of the files that the model_sfdr bench wrote in the clean-clone CI run of commit b8fed47 (extracted core) are:
+The inputs are taken as moving linearly between their changes, so a testbench should update them at least every nanosecond for a tone near Nyquist (model/tatsu_record_tb.sv uses 1 ns). The model stops with a message on a characterisation file that is missing, garbled or has a hole, and at a supply 5 mV or more away from the one it was characterised at. It counts the look-ups that fall outside its tables and prints the count at the end. A characterisation file is written at a corner by the model_sfdr bench, for example by `make build/model/tatsu_char_tt.txt`. The main figures of the files that the model_sfdr bench wrote in the clean-clone CI run of commit 8be7d14 (extracted core) are:
 
 | Figure | tt, 1.2 V, 27 C | ss, 1.1 V, 0 C | ff, 1.4 V, 70 C |
 |---|---|---|---|
-| boosted gate level of S1 at the end of track | 1.743 V | 1.724 V | 1.806 V |
+| boosted gate level of S1 at the end of track | 1.743 V | 1.725 V | 1.805 V |
 | Ron of S1 at 0.35, 0.55 and 0.75 V | 121, 157 and 252 ohm | 124, 169 and 316 ohm | 119, 148 and 205 ohm |
 | track capacitance of a bottom plate | 1.098 pF | 1.232 pF | 0.973 pF |
 | OTA open-loop gain at 0 and 0.4 V of output | 4513 and 4241 | 4367 and 3959 | 4476 and 4229 |
 | hold feedback factor beta | 0.598 | 0.628 | 0.566 |
 | unity-gain frequency of the hold loop | 7.93 MHz | 7.51 MHz | 8.24 MHz |
 | slew rate on a 0.4 V step, 20 to 80 % | 6.6 V/us | 5.9 V/us | 8.0 V/us |
-| G1E falls after CLK falls (the sample) | 2.6 ns | 5.9 ns | 1.2 ns |
-| G2 rises after CLK falls (the hold) | 15.7 ns | 35.1 ns | 8.1 ns |
-| G1 rises after CLK rises (the track) | 15.3 ns | 34.3 ns | 7.8 ns |
-| held output common mode | 0.544 V | 0.554 V | 0.532 V |
+| G1E falls after CLK falls (the sample) | 2.7 ns | 5.9 ns | 1.3 ns |
+| G2 rises after CLK falls (the hold) | 15.6 ns | 34.7 ns | 8.2 ns |
+| G1 rises after CLK rises (the track) | 15.2 ns | 33.8 ns | 7.9 ns |
+| held output common mode | 0.544 V | 0.554 V | 0.531 V |
 
-On the sfdr bench's record the model reads within the 3 dB of model_agreement at tt, and misses it at ss and ff (see Performance). It carries the memory of the previous hold that the OTA's unreset first stage leaves in each sample, but not a further error that depends on the input moving during the track and that makes the transistors' SFDR about 4 dB worse at ss (doc/notes/model-hold-memory.md). Its SFDR is therefore optimistic at ss and pessimistic at ff.
+On the sfdr bench's record the model reads within the 3 dB of model_agreement at ff, and misses it at tt and ss (see Performance): it reads 73.96 dB at tt against 79.41 dB on the transistors, and 79.65 dB at ss against 74.15 dB. It carries the memory of the previous hold that the OTA's unreset first stage leaves in each sample only through its pedestal grid (doc/notes/model-hold-memory.md), so its SFDR is pessimistic at tt and optimistic at ss.
 
 ## Layout
 
