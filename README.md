@@ -84,56 +84,73 @@ Each top plate of the array sees about 11 fF of routing beside its 17.7 fF to VS
 
 ## Results
 
-Every figure below comes from the whole circuit with the extracted core (tatsu_core from its drawn layout, capacitance only) and every other cell from its schematic (junction areas and estimated wire loads), from the whole `signoff run signoff/tatsu.toml` of a clean-clone `bash .ci/run` of commit b8fed47. Every transistor figure equals that of the CI run of commit 07c01df, before the model was added. The corners are tt (1.2 V, 27 C), ss (1.1 V, 0 C, high resistance and capacitance) and ff (1.4 V, 70 C, low resistance and capacitance). The worst value sets the result. The rows model_agreement and model_sfdr come from the real-number model, characterised in the same run from the same netlists, and model_agreement compares it with the transistors.
+Every figure below comes from the whole circuit with the extracted core (tatsu_core from its drawn layout, capacitance only) and every other cell from its schematic (junction areas and estimated wire loads), from the whole `signoff run signoff/tatsu.toml` of a clean-clone `bash .ci/run` of commit 8be7d14. The corners are tt (1.2 V, 27 C), ss (1.1 V, 0 C, high resistance and capacitance) and ff (1.4 V, 70 C, low resistance and capacitance). The worst value sets the result. The rows model_agreement and model_sfdr come from the real-number model, characterised in the same run from the same netlists, and model_agreement compares it with the transistors. The logic rows come from Icarus and from the stock OpenROAD flow.
 
 | Row | Limit | Worst | Where | Other corners | Status |
 |---|---|---|---|---|---|
 | function_tt, held error, 16 samples of a sine at fclk/16 | at most 4 mV | 1.37 mV | tt | | met |
-| function | at most 4 mV | 2.29 mV | ff | 1.37 (tt), 0.71 (ss) | met |
-| sfdr, 0.8 Vppd at 31/64 fclk, 64 held samples | at least 58 dB | 69.1 dB | ss | 75.4 (tt), 70.8 (ff) | met on the extracted core |
-| sfdr_stretch | at least 66 dB at tt | 75.4 dB | tt | | met (stretch) |
+| function | at most 4 mV | 2.31 mV | ff | 1.37 (tt), 0.66 (ss) | met |
+| sfdr, 0.8 Vppd at 31/64 fclk, 64 held samples | at least 58 dB | 65.6 dB | ff | 79.4 (tt), 74.2 (ss) | met on the extracted core |
+| sfdr_stretch | at least 66 dB at tt | 79.4 dB | tt | | met (stretch) |
 | supply_current | at most 400 uA at tt | 373 uA | tt | | met |
-| held_error, vid of -0.4, 0 and 0.4 V | at most 4 mV | 1.87 mV | ff, 0.4 V | 0.95 (tt), 0.11 (ss) | met |
-| held_error_mismatch, 30 seeds | at most 4 mV | 3.56 mV | ss, -0.4 V, seed 12 | 3.52 at 0.4 V and 3.27 at 0 V, same seed | met |
+| held_error, vid of -0.4, 0 and 0.4 V | at most 4 mV | 2.11 mV | ff, 0.4 V | 1.13 (tt), 0.02 (ss) | met |
+| held_error_mismatch, 30 seeds | at most 4 mV | 4.22 mV | ss, 0.4 V, seed 18 | 4.00 at -0.4 V and 3.85 at 0 V, same seed | not met, pending |
 | pm_ota, differential loop in hold | at least 55 deg | 65.9 deg | ff | 67.2 (tt), 68.3 (ss) | met |
 | pm_cmfb, common-mode loop in hold | at least 55 deg | 58.9 deg | tt | 62.2 (ss), 59.4 (ff) | met |
-| noise at 70 C, an estimate from .noise and kT/C analysis | at most 150 uVrms | 169.7 uVrms | ff | 155.9 (tt), 144.2 (ss) | not met |
-| overstress, any terminal pair of a device at 1.4 V | at most 1.95 V | 1.853 V | ff | 1.836 (tt), 1.836 (ss) | met |
-| startup after a 1 us ramp | at most 10 cycles | 1 cycle | every corner | | met |
-| model_agreement, SFDR of the real-number model against the transistors on the sfdr record | at most 3 dB | 5.95 dB | ss (model 75.1, transistors 69.1 dB) | 0.30 (tt), 3.21 (ff) | not met, pending after three attempts |
-| logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | as locked | | | | no self-test logic yet |
+| noise at 70 C, an estimate from .noise and kT/C analysis | at most 150 uVrms | 169.7 uVrms | ff | 155.9 (tt), 144.2 (ss) | not met, out of reach |
+| overstress, any terminal pair of a device at 1.4 V | at most 1.95 V | 1.852 V | ff | 1.836 (tt), 1.836 (ss) | met |
+| startup after a 1 us ramp, logic on transistors | at most 10 cycles | 1 cycle | every corner | | met |
+| model_agreement, SFDR of the real-number model against the transistors on the sfdr record | at most 3 dB | 5.50 dB | ss (model 79.6, transistors 74.2 dB) | 5.45 (tt, model 74.0 against 79.4 dB), 1.18 (ff) | not met, pending after three attempts |
+| logic_bench, failed checks of the sequence bench | 0 | 0 | | | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | met |
+| flow_violations, routing DRC, antenna and unrouted nets | 0 | 0 | | | met |
+| flow_setup_slack, ss_n40C_1v28 and ff_100C_1v65, 5 % derate | at least 0 ns | 292.87 ns | ss | 299.0 (ff) | met |
+| flow_hold_slack | at least 0 ns | 0.12 ns | ff | 1.95 (ss) | met |
 
-On the schematic of commit 56bd096, before the core was drawn, SFDR was 73.9, 73.3 and 70.0 dB at tt, ss and ff, the supply current 363 uA and the worst mismatch error 3.37 mV. The extracted core came with three changes to the drivers and the rail (R23, R24 and doc/notes/layout-driver-delay-wiring.md), so these runs do not separate the wiring from the changes. SFDR fell by 4.2 dB at ss and rose at tt and ff, and the rail's larger feed costs 10 uA.
+Every held-sample bench now runs at reltol 1e-4, where its figures converge within a few microvolts, while the CI runs before commit c8359d2 ran at ngspice's default of 1e-3, which left 0.1 to 0.2 mV of integration error in each held sample (doc/notes/bench-reltol.md, R49). With converged figures the SFDR reads 79.4, 74.2 and 65.6 dB at tt, ss and ff, against 75.4, 69.1 and 70.8 dB before, so the model, whose own figures hardly moved, now misses the transistors at tt as well as at ss.
 
-The mismatch row holds with about 0.44 mV to spare. Over 100 seeds at ss, 1.1 V, 0 C (`signoff sim signoff/tatsu.toml held --corner ss --samples 100 --at vid=-0.4,0,0.4`, extracted core, the same design as that CI run), the signed held error has these statistics. The first 30 seeds are the row's.
+The mismatch row misses on seed 18. The self-test mode's four devices in the clock generator come ahead of the core and the OTA in the netlist, so every seed drew new mismatch, and seed 18 is a 3.4 sigma draw of the input pair alone (doc/notes/selftest-mismatch-redraw.md, R51). Over 100 seeds at ss, 1.1 V, 0 C (`signoff sim signoff/tatsu.toml held --corner ss --samples 100`, on commit 0d41870, whose circuits are those of that CI run, extracted core), the signed held error has these statistics. The first 30 seeds are the row's.
 
 | vid | Mean | Sigma | Worst of seeds 1 to 30 | Worst of 100 |
 |---|---|---|---|---|
-| -0.4 V | 0.00 mV | 1.35 mV | 3.56 mV (seed 12) | 3.62 mV (seed 99) |
-| 0 V | -0.09 mV | 1.24 mV | 3.27 mV (seed 12) | 3.34 mV (seed 99) |
-| 0.4 V | -0.18 mV | 1.34 mV | 3.52 mV (seed 12) | 3.63 mV (seed 99) |
+| -0.4 V | 0.28 mV | 1.24 mV | 4.00 mV (seed 18) | 4.00 mV (seed 18) |
+| 0 V | 0.25 mV | 1.18 mV | 3.85 mV (seed 18) | 3.85 mV (seed 18) |
+| 0.4 V | 0.26 mV | 1.26 mV | 4.22 mV (seed 18) | 4.22 mV (seed 18) |
 
-The sigma misses the 1.05 mV of the offset budget. The 121 um2 input pair alone gives about 1.0 mV at the output, and a sweep of the pair area from 121 to 250 um2 left the output sigma flat within 2 % while the noise rose (doc/notes/ota-pair-area-sweep.md).
+The sigma misses the 1.05 mV of the offset budget. The 121 um2 input pair alone gives about 1.13 mV at the output at ss, and a sweep of the pair area from 121 to 250 um2 left the output sigma flat within 2 % while the noise rose (doc/notes/ota-pair-area-sweep.md).
 
-The project adds rows of its own for the cases of doc/design_review.rst, from the bootdrv bench (the clock generator and rail driving the core), the bootdrv_long bench (1024 idle clock cycles before a normal one), the kick bench and the held bench, and one for the model fault from the model_sfdr bench. The same CI run gives, on the extracted core:
+The project adds rows of its own for the cases of doc/design_review.rst, from the bootdrv bench (the clock generator and rail driving the core), the bootdrv_long bench (1024 idle clock cycles before a normal one), the kick bench and the held bench, one for the model fault from the model_sfdr bench, and the self-test's rows from the selftest and leakage benches at 70 C. The same CI run gives, on the extracted core:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | review_gate_level_ss, lowest gate level after the edge of its phase | at least 1.66 V | 1.682 V | ss, 1.1 V | met |
 | review_gate_level_ff | at least 1.56 V | 1.679 V | ff, 1.1 V | met |
-| review_gate_ceiling, overshoot included | at most 1.90 V | 1.862 V | ff, 1.4 V | met |
+| review_gate_ceiling, overshoot included | at most 1.90 V | 1.865 V | ff, 1.4 V | met |
 | review_gate_droop, G2 from 150 to 450 ns of hold | at most 10 mV | 2.88 mV | ff | met |
-| review_idle_level_ss, first track after 1024 idle cycles | at least 1.66 V | 1.694 V | ss, 1.1 V | met |
+| review_idle_level_ss, first track after 1024 idle cycles | at least 1.66 V | 1.692 V | ss, 1.1 V | met |
 | review_idle_level_ff | at least 1.56 V | 1.690 V | ff, 1.1 V | met |
 | review_idle_ceiling | at most 1.90 V | 1.859 V | ff, 1.4 V | met |
-| review_kick, +0.4 V after four holds at -0.4 V | at most 4 mV | 3.55 mV | ff | met, with little margin |
+| review_kick, +0.4 V after four holds at -0.4 V | at most 4 mV | 2.84 mV | ff | met |
 | review_output_cm, held output common mode | 0.50 to 0.60 V | 0.531 V | ff | met |
-| review_cm_error, held output common mode against VOCM | at most 20 mV | 6.8 mV | ff | met |
-| model_sfdr, SFDR of the real-number model on the sfdr record (model_sfdr bench) | at least 58 dB | 67.6 dB | ff | met (75.6 at tt, 75.1 at ss) |
+| review_cm_error, held output common mode against VOCM | at most 20 mV | 7.3 mV | ff | met |
+| model_sfdr, SFDR of the real-number model on the sfdr record (model_sfdr bench) | at least 58 dB | 64.4 dB | ff | met (74.0 at tt, 79.6 at ss) |
+| selftest_record, RECORD's length against HLEN's, 16 cycles | at most 0.01 cycles | 0.00006 cycles | ss | met |
+| selftest_no_track, track phases inside RECORD | 0 | 0 | | met |
+| selftest_droop, first to last sample of the record | at most 0.2 mV | no droop within the simulator's 1 uV | | met |
+| selftest_g1_change, G1 after the stretched hold against a normal track | at most 10 mV | 0.27 mV | tt | met |
+| selftest_recovery, first normal sample after a full-scale step inside the stretched hold | at most 4 mV | 2.08 mV | ff | met |
+| leakage_g2, drift of G2 over 1.024 ms | at most 0.1 V | 9.4 mV | ff | met |
+| leakage_dummy, drift of the dummy outputs that gate the precharge switches | at most 0.1 V | 9.5 mV | ff | met |
+| leakage_cmc, drift of CMC | at most 20 mV | 0.022 mV | ff | met |
+| leakage_top, drift of each top plate | at most 1 mV | 0.059 mV | ss | met |
+| leakage_plate, sag of the precharged boost plates against RAIL | at most 5 mV | 0.002 mV | tt | met |
+| leakage_output, drift of the held output | at most 0.78 mV | under 1 uV | | met |
 
-signoff/tatsu_core.toml adds one row on the core alone, from the core bench (the clock generator and the rail as schematics driving the extracted core, third cycle): core_gate_level, the lowest level of G1, G1E and G2 after their edges, at least 1.66 V at every corner. Its `signoff run` in the same CI run gives 1.680 V at ss, 1.696 V at tt and 1.750 V at ff, with a highest level of 1.862 V at ff (core_gate_ceiling, at most 1.90 V), and ends in SIGNOFF PASS with DRC, LVS and the planted layout fault, which routes the bottom plates over the via stacks of S2 and must fail LVS. The circuit faults of tatsu.toml take the top plates to the OTA inputs uncrossed, which must fail function_tt, and draw the OTA's neutralising capacitors uncrossed, which must take the model's SFDR below the model_sfdr row. All three faults were caught in that run.
+The 1024-cycle droop test on transistors (`make selftest-long`, doc/selftest_long.md) meets every selftest row at tt, ss and ff: RECORD lasts exactly 1024 cycles with no track inside it, the held output moves by under 1 uV, G1 in the recovery track lies within 4.3 mV of a normal track and the first normal sample within 2.10 mV.
 
-The gate-drive window of the drivers is run at its five points by `make driver-window`. The crossed corners (`make crossed`, 39 runs on the extracted core, listed with their commands in doc/crossed_corners.md) meet every limit but three. Noise is 169.7 to 170.2 uVrms at ff, 1.1 V and at both low-capacitance crossings. At ss with low resistance and capacitance, 1.1 V the lowest boosted level is 1.649 V against the 1.66 V floor, while the highest, at ff with high resistance and capacitance, 1.4 V, is 1.893 V against 1.90 V, so the level spreads over 244 mV against a 240 mV window. On the schematic it was 174 mV. The extracted wiring lowered the floor by 43 mV and the rail's larger feed raised the ceiling by 27 mV, and most of the spread is the rail rising with the supply (doc/notes/layout-crossed-window.md). The same crossing gives 15.9 ns of non-overlap against the plan's 15 ns budget. Both stay in signoff/pending. The thinnest margin among the rows met there is pm_cmfb at 55.6 deg at the same crossing. The driver's figures against the first driver's are compared in doc/design_review.rst, on the schematic.
+signoff/tatsu_core.toml adds one row on the core alone, from the core bench (the clock generator and the rail as schematics driving the extracted core, third cycle): core_gate_level, the lowest level of G1, G1E and G2 after their edges, at least 1.66 V at every corner. Its `signoff run` in the same CI run gives 1.680 V at ss, 1.696 V at tt and 1.751 V at ff, with a highest level of 1.865 V at ff (core_gate_ceiling, at most 1.90 V), and ends in SIGNOFF PASS with DRC, LVS and the planted layout fault, which routes the bottom plates over the via stacks of S2 and must fail LVS. The faults of tatsu.toml take the top plates to the OTA inputs uncrossed, which must fail function_tt, draw the OTA's neutralising capacitors uncrossed, which must take the model's SFDR below the model_sfdr row (51.1 to 54.1 dB), and clock the self-test sequencer's state on the rising edge, which must fail logic_bench (67 failed checks). All four faults were caught in that run.
+
+The gate-drive window of the drivers is run at its five points by `make driver-window`. The crossed corners (`make crossed`, 39 runs on the extracted core of commit 07c01df, listed with their commands in doc/crossed_corners.md, at reltol 1e-3) met every limit but three. Noise is 169.7 to 170.2 uVrms at ff, 1.1 V and at both low-capacitance crossings. At ss with low resistance and capacitance, 1.1 V the lowest boosted level is 1.649 V against the 1.66 V floor, while the highest, at ff with high resistance and capacitance, 1.4 V, is 1.893 V against 1.90 V, so the level spreads over 244 mV against a 240 mV window. On the schematic it was 174 mV. The extracted wiring lowered the floor by 43 mV and the rail's larger feed raised the ceiling by 27 mV, and most of the spread is the rail rising with the supply (doc/notes/layout-crossed-window.md). The same crossing gives 15.9 ns of non-overlap against the plan's 15 ns budget. Both stay in signoff/pending. The thinnest margin among the rows met there is pm_cmfb at 55.6 deg at the same crossing. The driver's figures against the first driver's are compared in doc/design_review.rst, on the schematic.
 
 The noise estimate at ff splits into 138.4 uVrms of sampled noise, 2kT(Cs + Cp + Cin)/Cs^2 with Cs of 0.875 pF at low capacitance, 28.7 fF of extracted wiring on the top plate and Cin of 0.64 pF, and 98 uVrms from the OTA, shared about equally by the input pair, the second-stage devices, and the nulling resistors with the output current sources. Its open items, and every part of the specification not built yet, are listed in signoff/pending. The SFDR record at tt of that run gives this spectrum (doc/sfdr_tt.png, drawn by meas/spectrum_plot.tcl from its held samples, as `make sfdr CORNER=tt` does):
 
@@ -238,4 +255,21 @@ which uses signoff/crossed/tatsu_crossed.toml and writes doc/crossed_corners.md 
 
 ## Simulation cost
 
-The first full transient of the whole circuit (the sfdr bench at tt on the schematic, 77 clock cycles, one thread) took 191 s with the machine lightly loaded and 222 s with every core busy, so a simulated clock cycle costs 2.5 to 2.9 s. The same deck with the extracted core, as a full `signoff run` on commit f1e7215 wrote it (its core differs from the present one only in two delay devices of each driver), took 253 s with every core busy and 219 s of CPU time in ngspice (one thread), so a simulated cycle costs 2.8 to 3.3 s on the extracted netlist. The bootdrv bench (4 us at a 50 ps step) takes about 2.5 minutes a run, and the bootdrv_long bench 6 to 13 s, because its step is bounded at 0.5 us through the idle cycles. The mismatch row's 90 runs of the held bench (5 cycles each) are the largest item. The clean-clone `bash .ci/run` of commit b8fed47, with an empty HOME, took 25 minutes 27 s on 8 cores and 146 minutes of user CPU time. signoff reports 1118 s for the spec check of tatsu.toml and 255 s for its two planted faults, and 120 s for the core bench of tatsu_core.toml, 13 s for its DRC and 9 s for its layout fault. The model benches added about 9 minutes to the run against the 16 minutes 26 s of commit 07c01df: the model bench simulates 54 cycles of the pedestal sequence and the 77 cycles of the sfdr record at each corner, and the model_sfdr bench and the model fault the 54 cycles again. The last clean-clone run, of commit 93984ed, which changed only the scripts' structure and the docs, gave every figure of that run again, in 29 minutes 27 s and 173 minutes of user CPU time, with 1327 s for the spec check and 319 s for the faults. The model benches leave CI within a few minutes of its 30-minute aim on 8 cores. At 146 to 173 minutes of CPU time, 2 cores would need 73 to 87 minutes, against the 100 minutes allowed on 2 cores.
+The clean-clone `bash .ci/run` of commit 8be7d14, with an empty HOME, took 14 minutes 47 s on 8 cores and 83 minutes of user CPU time (1 minute of system time), so 2 cores need about 42 minutes. signoff reports 657 s for the spec check of tatsu.toml and 166 s for its three planted faults, and 20 s for the core bench of tatsu_core.toml, 9 s for its DRC and 6 s for its layout fault. The runs of each bench in the spec check took these times, each run on one thread with the machine fully loaded, summed over the bench's runs:
+
+| Bench | Runs | Seconds | Simulated clock cycles a run |
+|---|---|---|---|
+| startup | 3 | 1081 | 31, with the self-test logic |
+| held | 99 (90 of them the mismatch row's) | 848 | 5 |
+| model | 3 | 558 | 54 of the pedestal sequence and 77 of the sfdr record |
+| selftest | 3 | 412 | 23, with the self-test logic |
+| stability | 3 | 387 | five runs of one window each |
+| sfdr | 3 | 373 | 77 |
+| model_sfdr | 3 | 299 | 54 |
+| bootdrv | 8 | 205 | 4, the clock generator and the rail driving the core |
+| flow | 1 | 134 | the stock flow through routing, on one core |
+| function | 3 | 88 | 21 |
+| overstress | 3 | 70 | 9 |
+| leakage, logic, kick, bootdrv_long, supply, noise | 15 | 112 | |
+
+An analog cycle costs about 1 s at reltol 1e-4 with the step left to the error control, and a cycle with the synthesised logic on the kit's transistor-level cells about 6 s on an idle machine, which is why only the selftest and startup benches simulate the logic (R20, R48). The held-sample decks bound the step at 10 ns, the bootdrv and core decks at 0.2 ns, and the leakage and bootdrv_long decks at 0.5 us through their idle stretches. Before this, the clean-clone runs of commits b8fed47 and 93984ed took 25 minutes 27 s and 29 minutes 27 s on 8 cores and 146 and 173 minutes of user CPU time, at reltol 1e-3 with 1 ns and 50 ps bounds. The 1024-cycle droop test of `make selftest-long` takes about 70 minutes of one core a corner.
