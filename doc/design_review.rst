@@ -105,7 +105,7 @@ The plan was reviewed before design work began by reading and calculation, witho
    * - R19
      - Every hazard of the stretched hold is leakage integrated over up to 1.024 ms, and a 16-cycle bench sees a sixty-fourth of it. At 70 C, 67 pA on G2 uses up 0.125 V in 1024 cycles but moves it 2 mV in 16, and 34 pA on CMC uses up 50 mV.
      - serious
-     - The leakage bench holds tatsu_analog in a stretched hold at 70 C with the clock stopped, which the clock generator's input gate makes equal to a running one, and reads each floating node's drift over 1.024 ms directly, where the plan read its current. At every corner G2 and the dummy outputs move by at most 9.4 mV against 0.1 V, CMC and the top plates by well under their 20 mV and 1 mV, and the held output by under a microvolt. The 1024-cycle test on transistors runs from make selftest-long, and doc/selftest_long.md records it.
+     - The leakage bench holds tatsu_analog in a stretched hold at 70 C with the clock stopped, which the clock generator's input gate makes equal to a running one, and reads each floating node's drift over 1.024 ms directly, where the plan read its current. At every corner G2 and the dummy outputs move by at most 9.5 mV against 0.1 V, CMC and the top plates by well under their 20 mV and 1 mV, and the held output by under a microvolt. The 1024-cycle test on transistors runs from make selftest-long, and doc/selftest_long.md records it.
      - leakage_g2, leakage_dummy, leakage_cmc, leakage_top, leakage_plate and leakage_output rows; make selftest-long
    * - R20
      - The synthesised logic has several hundred transistors and sits idle in every bench but its own, so simulating it everywhere would multiply the cost per cycle and break the CI budget.
@@ -165,7 +165,7 @@ The plan was reviewed before design work began by reading and calculation, witho
    * - R48
      - The synthesised logic (79 cells, 960 transistors) costs about six times as much per simulated cycle as the analog circuit. At the benches' former 1 ns bound the selftest bench took 294 s a corner and the startup bench 462 s.
      - moderate
-     - Every transient deck solves with KLU, and the held-sample decks leave the step to the error control at reltol 1e-4 (R49). The selftest bench then takes 100 to 150 s a corner and the startup bench about 290 s.
+     - Every transient deck solves with KLU, and the held-sample decks leave the step to the error control at reltol 1e-4 (R49). In the clean-clone CI run of commit 8be7d14, on a fully loaded machine, the selftest bench then took about 140 s a corner and the startup bench about 360 s, and the whole CI 83 minutes of CPU time.
      - CI time in the README
    * - R49
      - Held samples were not converged at ngspice's default reltol of 1e-3 under the 1 ns bound. A held sample carried 0.1 to 0.2 mV of integration error, the SFDR at tt read 74.4 dB where converged runs read 79.4 dB, and the answer moved by 0.3 dB between two linear solvers.
