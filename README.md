@@ -9,7 +9,7 @@ Tatsu is a fully differential track-and-hold on SKY130 for the 10-bit column ADC
                         ^         |
  CLK -------------------+         | HOLD
   |                               v
-  +-------------------------> tatsu_clkgen -> P1 P1E P2 and complements --+
+  +-------------------------> tatsu_clkgen -> P1 P1E P2 and complements ---+
                                                                            |
         +----------------------- tatsu_core ------------------------------v--+
         | three tatsu_bootdrv:  G1 = boosted P1, G1E = boosted P1E, G2 = boosted P2
