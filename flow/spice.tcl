@@ -28,10 +28,8 @@ proc spice_master {words} {
     return ""
 }
 
-# each subcircuit of a cell file as name -> {masters lines}, its physical
-# lines kept as written
+# each subcircuit of a cell file as name -> the masters of its instances
 proc spice_cells {text} {
-    set physical [split $text \n]
     set cells [dict create]
     set name ""
     foreach statement [spice_statements $text] {
@@ -43,10 +41,9 @@ proc spice_cells {text} {
                 error "line $number: .subckt [lindex $words 1] inside $name"
             }
             set name [lindex $words 1]
-            set first $number
             set masters {}
         } elseif {$name ne "" && $keyword eq ".ends"} {
-            dict set cells $name [list $masters [lrange $physical $first-1 $number-1]]
+            dict set cells $name $masters
             set name ""
         } elseif {$name ne "" && [string match x* $keyword]} {
             lappend masters [spice_master $words]
@@ -63,7 +60,7 @@ proc spice_cells {text} {
 # transistors in one cell, through the cells it calls
 proc cell_transistors {cells name} {
     set count 0
-    foreach master [lindex [dict get $cells $name] 0] {
+    foreach master [dict get $cells $name] {
         if {[dict exists $cells $master]} {
             incr count [cell_transistors $cells $master]
         } elseif {[string match *fet* $master] || $master eq "mosfet"} {
@@ -115,31 +112,15 @@ proc selftest_spice {cdl_text kit_text design ports supplies} {
     }
 
     set cells [spice_cells $kit_text]
-    set used {}
-    set pending {}
     set counts [dict create]
     foreach words $instances {
-        lappend pending [spice_master $words]
         dict incr counts [spice_master $words]
     }
-    while {[llength $pending]} {
-        set pending [lassign $pending master]
-        if {$master in $used} {
-            continue
-        }
+    set transistors 0
+    dict for {master count} $counts {
         if {![dict exists $cells $master]} {
             error "the kit's cell file has no subcircuit $master"
         }
-        lappend used $master
-        foreach inner [lindex [dict get $cells $master] 0] {
-            if {[dict exists $cells $inner]} {
-                lappend pending $inner
-            }
-        }
-    }
-
-    set transistors 0
-    dict for {master count} $counts {
         incr transistors [expr {$count * [cell_transistors $cells $master]}]
     }
 
