@@ -147,7 +147,7 @@ The project adds rows of its own for the cases of doc/design_review.rst, from th
 | leakage_plate, sag of the precharged boost plates against RAIL | at most 5 mV | 0.002 mV | tt | met |
 | leakage_output, drift of the held output | at most 0.78 mV | under 1 uV | | met |
 
-The 1024-cycle droop test on transistors (`make selftest-long`, doc/selftest_long.md) meets every selftest row at tt, ss and ff: RECORD lasts exactly 1024 cycles with no track inside it, the held output moves by under 1 uV, G1 in the recovery track lies within 4.3 mV of a normal track and the first normal sample within 2.10 mV.
+The 1024-cycle droop test on transistors (`make selftest-long` on the design of commit 0d41870, whose circuits are those of that CI run, extracted core, doc/selftest_long.md) meets every selftest row at tt, ss and ff: RECORD lasts exactly 1024 cycles with no track inside it, the held output moves by under 1 uV, G1 in the recovery track lies within 4.3 mV of a normal track and the first normal sample within 2.10 mV.
 
 signoff/tatsu_core.toml adds one row on the core alone, from the core bench (the clock generator and the rail as schematics driving the extracted core, third cycle): core_gate_level, the lowest level of G1, G1E and G2 after their edges, at least 1.66 V at every corner. Its `signoff run` in the same CI run gives 1.680 V at ss, 1.696 V at tt and 1.751 V at ff, with a highest level of 1.865 V at ff (core_gate_ceiling, at most 1.90 V), and ends in SIGNOFF PASS with DRC, LVS and the planted layout fault, which routes the bottom plates over the via stacks of S2 and must fail LVS. The faults of tatsu.toml take the top plates to the OTA inputs uncrossed, which must fail function_tt, draw the OTA's neutralising capacitors uncrossed, which must take the model's SFDR below the model_sfdr row (51.1 to 54.1 dB), and clock the self-test sequencer's state on the rising edge, which must fail logic_bench (67 failed checks). All four faults were caught in that run.
 
