@@ -273,4 +273,4 @@ The clean-clone `bash .ci/run` of commit 8be7d14, with an empty HOME, took 14 mi
 | overstress | 3 | 70 | 9 |
 | leakage, logic, kick, bootdrv_long, supply, noise | 15 | 112 | |
 
-An analog cycle costs about 1 s at reltol 1e-4 with the step left to the error control, and a cycle with the synthesised logic on the kit's transistor-level cells about 6 s on an idle machine (the function and selftest benches at tt through `signoff sim` on commit 0d41870), which is why only the selftest and startup benches simulate the logic (R20, R48). The held-sample decks bound the step at 10 ns, the bootdrv and core decks at 0.2 ns, and the leakage and bootdrv_long decks at 0.5 us through their idle stretches. Before this, the clean-clone runs of commits b8fed47 and 93984ed took 25 minutes 27 s and 29 minutes 27 s on 8 cores and 146 and 173 minutes of user CPU time, at reltol 1e-3 with 1 ns and 50 ps bounds. The 1024-cycle droop test of `make selftest-long` takes about 70 minutes of one core a corner.
+An analog cycle costs about 1 s at reltol 1e-4 with the step left to the error control, and a cycle with the synthesised logic on the kit's transistor-level cells about 6.6 s on an idle machine (the function and selftest decks at tt in the tolerance study of doc/notes/bench-reltol.md, 18.5 s for 21 cycles and 152 s for 23), which is why only the selftest and startup benches simulate the logic (R20, R48). The held-sample decks bound the step at 10 ns, the bootdrv and core decks at 0.2 ns, and the leakage and bootdrv_long decks at 0.5 us through their idle stretches. Before this, the clean-clone runs of commits b8fed47 and 93984ed took 25 minutes 27 s and 29 minutes 27 s on 8 cores and 146 and 173 minutes of user CPU time, at reltol 1e-3 with 1 ns and 50 ps bounds. The 1024-cycle droop test of `make selftest-long` takes about 70 minutes of one core a corner.
