@@ -256,7 +256,7 @@ which uses signoff/crossed/tatsu_crossed.toml and writes doc/crossed_corners.md 
 
 ## Simulation cost
 
-The clean-clone `bash .ci/run` of commit 8be7d14, with an empty HOME, took 14 minutes 47 s on 8 cores and 83 minutes of user CPU time (1 minute of system time), so 2 cores need about 42 minutes. The same run of commit 12684d5, which changed only the docs and the reasons in signoff/pending, gave every figure again in 16 minutes 22 s and 95 minutes of user CPU time. signoff reports 657 s for the spec check of tatsu.toml and 166 s for its three planted faults, and 20 s for the core bench of tatsu_core.toml, 9 s for its DRC and 6 s for its layout fault. The runs of each bench in the spec check took these times, each run on one thread with the machine fully loaded, summed over the bench's runs:
+The clean-clone `bash .ci/run` of commit 8be7d14, with an empty HOME, took 14 minutes 47 s on 8 cores and 83 minutes of user CPU time (1 minute of system time), so 2 cores need about 42 minutes. The same run of commit 12684d5, which changed only the docs and the reasons in signoff/pending, gave every figure again in 16 minutes 22 s and 95 minutes of user CPU time, and the run of commit 705974f, after a simplification of the netlist writer, gave them again in 14 minutes 56 s and 87 minutes. signoff reports 657 s for the spec check of tatsu.toml and 166 s for its three planted faults, and 20 s for the core bench of tatsu_core.toml, 9 s for its DRC and 6 s for its layout fault. The runs of each bench in the spec check took these times, each run on one thread with the machine fully loaded, summed over the bench's runs:
 
 | Bench | Runs | Seconds | Simulated clock cycles a run |
 |---|---|---|---|
