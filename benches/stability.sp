@@ -12,7 +12,7 @@ vinn inns 0 {vicm}
 xtie 0 0 vdd vdd tie_high hold sky130_fd_sc_hd__conb_1
 xclock clk hold p1 p1b p1e p1eb p2 p2b vdd 0 tatsu_clkgen
 xcore inp inn topp topn outp outn vx p1 p1b p1e p1eb p2 p2b rail vdd 0 tatsu_core
-xota ota_inp ota_inn outp outn cmc_ota pbias nbias vdd 0 tatsu_ota
+xota ota_inp ota_inn outp outn cmc_ota pbias nbias p1 p1b rail vdd 0 tatsu_ota
 xcmfb outp outn cmc vocm vcmb p1 p1b p2 p2b vdd 0 tatsu_cmfb
 xbias ibias pbias nbias vx vocm vcmb vdd 0 tatsu_bias
 xrail ibias rail vdd 0 tatsu_boostrail

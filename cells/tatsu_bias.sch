@@ -58,13 +58,13 @@ C {lab_pin.sym} 460 170 0 0 {name=l28 lab=VOCM}
 C {lab_pin.sym} 460 230 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 440 200 0 0 {name=l30 lab=VSS}
 T {lower leg of the vocm divider} 500 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 200 0 0 {name=M7 W=57 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 200 0 0 {name=M7 W=65.25 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 230 0 0 {name=l31 lab=VCMB}
 C {lab_pin.sym} 740 170 0 0 {name=l32 lab=VDD}
 C {lab_pin.sym} 700 200 0 0 {name=l33 lab=PBIAS}
 C {lab_pin.sym} 740 200 0 0 {name=l34 lab=VDD}
 T {an eighth of the ota output source, one finger of m5} 760 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 200 0 0 {name=M8 W=16 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 200 0 0 {name=M8 W=5.7 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1000 170 0 0 {name=l35 lab=VCMB}
 C {lab_pin.sym} 1000 230 0 0 {name=l36 lab=VSS}
 C {lab_pin.sym} 960 200 0 0 {name=l37 lab=VCMB}

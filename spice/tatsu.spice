@@ -8,7 +8,7 @@ xclock CLK HOLD P1 P1B P1E P1EB P2 P2B VDD VSS tatsu_clkgen
 xcore INP INN TOPP TOPN OUTP OUTN VX P1 P1B P1E P1EB P2 P2B RAIL VDD VSS tatsu_core
 
 * top plates cross to the ota inputs so that the hold loop is negative
-xota TOPN TOPP OUTP OUTN CMC PBIAS NBIAS VDD VSS tatsu_ota
+xota TOPN TOPP OUTP OUTN CMC PBIAS NBIAS P1 P1B RAIL VDD VSS tatsu_ota
 
 xcmfb OUTP OUTN CMC VOCM VCMB P1 P1B P2 P2B VDD VSS tatsu_cmfb
 

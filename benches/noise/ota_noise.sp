@@ -8,10 +8,12 @@ vsrc vsrc 0 {vdd}
 iib vsrc ibias {ibias}
 
 xbias ibias pbias nbias vx vocm vcmb vddb vss tatsu_bias
-xota inp_g inn_g outp outn cmc pbias nbias vddo vss tatsu_ota
+xota inp_g inn_g outp outn cmc pbias nbias p1 p1b vrail vddo vss tatsu_ota
 
 vp1 p1 0 0
 vp1b p1b 0 {vdd}
+* the reset driver idles in hold, so a plain source stands in for its rail
+vrail vrail 0 0.95
 vp2 p2 0 {vdd}
 vp2b p2b 0 0
 xcmfb outp outn cmc vocm vcmb p1 p1b p2 p2b vddb vss tatsu_cmfb
