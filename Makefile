@@ -7,13 +7,13 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-BENCHES := function sfdr supply held overstress startup bootdrv bootdrv_long stability noise kick model model_sfdr \
-	selftest leakage logic flow
+BENCHES := function sfdr supply held overstress startup bootdrv bootdrv_long stability noise kick memory model model_sfdr \
+	staircase selftest leakage logic flow
 MODEL_DIR := build/model
 
 .PHONY: all netlists layout layout-plot test check signoff sim sfdr driver-window crossed crossed-runs clean flow \
 	$(BENCHES:%=bench-%) model-spectrum model-sweep model-results \
-	gate-level-plot held-error-plot plot-runs ron-plot selftest-long selftest-long-runs
+	gate-level-plot held-error-plot plot-runs ron-plot selftest-long selftest-long-runs memory-staircase
 
 all: netlists layout
 
@@ -177,6 +177,19 @@ build/selftest-long/%/command:
 	@mkdir -p build/selftest-long/$*
 	mv build/selftest-long/$*.log build/selftest-long/$*/sim.log
 	echo '$(long_command)' > $@
+
+# the sfdr bench's record against the same sample values as a dc staircase at
+# one corner, outside CI: make memory-staircase CORNER=ss
+staircase_command = signoff sim $(CONFIG) staircase --corner $(CORNER) --out build/memory-staircase/$(CORNER) -j 1
+
+memory-staircase: netlists layout
+	rm -rf build/memory-staircase/$(CORNER) build/memory-staircase/$(CORNER).log
+	@mkdir -p build/memory-staircase
+	$(staircase_command) > build/memory-staircase/$(CORNER).log 2>&1; echo "exit $$?" >> build/memory-staircase/$(CORNER).log
+	@mkdir -p build/memory-staircase/$(CORNER)
+	mv build/memory-staircase/$(CORNER).log build/memory-staircase/$(CORNER)/sim.log
+	echo '$(staircase_command)' > build/memory-staircase/$(CORNER)/command
+	tclsh meas/staircase.tcl doc/memory_staircase.md build/memory-staircase/$(CORNER)
 
 # on-resistance of S1 from the characterisation files of the three corners,
 # by default those of the model targets

@@ -231,7 +231,7 @@ CI runs `bash .ci/run`, which installs the Debian packages it uses and then runs
 
 Each bench also runs alone at one corner, with no mismatch seeds, in a folder of its own under build/bench/, for example `make bench-held CORNER=ss` or `make bench-model CORNER=tt`. The datasheet's plots of the gate level against supply and of the held error against DC input are redrawn from their simulations by `make gate-level-plot` and `make held-error-plot`, and the plot of Ron of S1 by `make ron-plot` from the characterisation files of the model targets.
 
-The self-test logic alone goes through the stock flow with `make flow`, which writes into build/flow/, and its 1024-cycle droop test on transistors runs at every corner with `make selftest-long` (about 70 minutes of one core a corner, the three corners at once).
+The self-test logic alone goes through the stock flow with `make flow`, which writes into build/flow/, and its 1024-cycle droop test on transistors runs at every corner with `make selftest-long` (about 70 minutes of one core a corner, the three corners at once). `make memory-staircase CORNER=ss` simulates the sfdr bench's record and the same samples as a staircase of DC levels, one per track phase, and writes both SFDRs into doc/memory_staircase.md.
 
 The crossed corners (ss at 1.4 V, ff at 1.1 V, and ss with low and ff with high resistance and capacitance at both supply ends) are run outside CI, each block on its shortest bench, by
 
