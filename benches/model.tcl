@@ -52,6 +52,7 @@ run_ngspice pedestal [template pedestal [list @SOURCES@ [level_sources $values $
 if {[catch {
     set rows [read_numbers pedestal.txt 4 "'cycle held cm gate'"]
     set timing [read_scalars timing.txt {t_sample_s t_hold_s t_track_s}]
+    set rsource [source_resistance source.txt]
     set grid [pedestal_grid $levels $sequence [lmap row $rows {lrange $row 0 1}] $first]
 } message]} {
     fail "pedestal: $message"
@@ -135,26 +136,28 @@ if {[catch {
 set char_file [file join $run_dir tatsu_char.txt]
 write_char $char_file [list \
     "tatsu characterisation at corner $corner, written by benches/model.tcl from its own runs" \
-    "pedestal, ron, hold_cap and ota decks in this folder; pedestal is the held error less e(v)/beta"] \
-    [list vdd_v $vdd c_track_f $c_track beta $beta slew_v_per_s [dict get $ota slew_v_per_s] \
-        f_loop_hz [dict get $ota f_loop_hz] t_sample_s [dict get $timing t_sample_s] \
+    "pedestal, ron, hold_cap and ota decks in this folder; pedestal is the held error less e(v)/beta" \
+    "rsource_ohm is the fixture's source resistor on each input, as the pedestal run read it"] \
+    [list vdd_v $vdd rsource_ohm $rsource c_track_f $c_track beta $beta \
+        slew_v_per_s [dict get $ota slew_v_per_s] f_loop_hz [dict get $ota f_loop_hz] \
+        t_sample_s [dict get $timing t_sample_s] \
         t_hold_s [dict get $timing t_hold_s] t_track_s [dict get $timing t_track_s] vocm_v $vocm] \
     [list ron_ohm $ron_table gain $gain_table] \
     [list pedestal_v $levels $levels $grid_values]
 
 # the sfdr bench's record on the model
 if {[catch {model_record $root $char_file [file join $run_dir model_samples.txt] \
-        [list +vdd=$vdd +vicm=$vicm +fclk=$fclk +points=64 +bin=31 +amp=0.2 +warm=12]} outside]} {
-    fail "model: $outside"
+        [list +vdd=$vdd +vicm=$vicm +fclk=$fclk +points=64 +bin=31 +amp=0.2 +warm=12]} message]} {
+    fail "model: $message"
 }
 lassign [analyse_record [read_record [file join $run_dir model_samples.txt] 64] 31] spectrum model_sfdr
 
+puts [format "rsource_ohm = %.3f" $rsource]
 puts [format "gate_level_v = %.4f" $gate_level]
 puts [format "c_track_pf = %.4f" [expr {$c_track * 1e12}]]
 puts [format "beta = %.4f" $beta]
 puts [format "f_loop_mhz = %.3f" [expr {[dict get $ota f_loop_hz] / 1e6}]]
 puts [format "t_sample_ns = %.3f" [expr {[dict get $timing t_sample_s] * 1e9}]]
-puts "model_outside_tables = $outside"
 
 if {$mode eq "model"} {
     puts [format "sfdr_db = %.3f" $model_sfdr]

@@ -94,6 +94,21 @@ proc read_scalars {path names} {
     return $values
 }
 
+# the source resistance of the fixture, which the pedestal run read from its
+# resistors on the two inputs; the model takes one value for both
+proc source_resistance {path} {
+    set values [read_scalars $path {rinp_ohm rinn_ohm}]
+    set plus [dict get $values rinp_ohm]
+    set minus [dict get $values rinn_ohm]
+    if {$plus <= 0.0 || $minus <= 0.0} {
+        error "$path: a source resistance that is not positive, $plus and $minus ohm"
+    }
+    if {abs($plus - $minus) > 1e-6 * max($plus, $minus)} {
+        error "$path: the sources differ, $plus ohm on inp and $minus ohm on inn"
+    }
+    return $plus
+}
+
 # the held error of each cycle of a level sequence, as a grid against the
 # sample (rows) and the previous level (columns)
 proc pedestal_grid {levels sequence rows first} {

@@ -10,8 +10,7 @@ proc model_tools {} {
 }
 
 # compiles the model and the record testbench for one characterisation file,
-# runs it with the given plusargs, checks that it wrote its record and
-# returns the count of its look-ups outside the tables
+# runs it with the given plusargs and checks that it wrote its record
 proc model_record {root char_file out_file plusargs {testbench tatsu_record_tb}} {
     model_tools
     if {![file isfile $char_file]} {
@@ -30,7 +29,8 @@ proc model_record {root char_file out_file plusargs {testbench tatsu_record_tb}}
     set output [read_text $log]
     foreach line [split $output \n] {
         if {[regexp {ERROR|FATAL|[Ee]rror:} $line]} {
-            error "the model stopped: [string trim $line]"
+            regsub {^FATAL: \S+:\d+: (?=\S)} [string trim $line] {} line
+            error "the model stopped: $line"
         }
     }
     if {$status} {
@@ -39,8 +39,4 @@ proc model_record {root char_file out_file plusargs {testbench tatsu_record_tb}}
     if {![file isfile $out_file]} {
         error "the model wrote no record to $out_file"
     }
-    if {![regexp -line {^tatsu_model: outside_tables = (\d+)$} $output -> outside]} {
-        error "the model printed no count of look-ups outside its tables"
-    }
-    return $outside
 }

@@ -10,8 +10,8 @@
 //
 // Track (CLK high). A rising CLK edge with HOLD low starts a track phase,
 // t_track after the edge; with HOLD high it starts none and the hold goes on.
-// Each bottom plate follows its input pin through the source resistance and
-// the on-resistance of S1 at the plate's level:
+// Each bottom plate follows its input pin through the bench's source
+// resistance R_source and the on-resistance of S1 at the plate's level:
 //   C_track dv/dt = (vin - v) / (R_source + Ron(v))
 // integrated with an exponential step that is exact for a ramp input, the
 // input moving linearly from one change to the next.
@@ -37,7 +37,6 @@
 
 module tatsu_model #(
     parameter CHAR_FILE = "tatsu_char.txt",   // characterisation file of one corner
-    parameter real RSOURCE = 100.0,           // resistance of the source on each input pin, ohm
     parameter real TICK = 5.0,                // longest step when the inputs stand still, ns
     parameter real DROOP = 0.0                // drift of the held differential output, V/s
 ) (
@@ -55,7 +54,7 @@ module tatsu_model #(
     localparam int MAXPOINTS = 64;
 
     // scalars of the characterisation file
-    real vdd_char, c_track, beta, slew, f_loop, t_sample, t_hold, t_track, vocm;
+    real vdd_char, rsource, c_track, beta, slew, f_loop, t_sample, t_hold, t_track, vocm;
 
     // tables: on-resistance of S1 against its input level, and the OTA's
     // open-loop gain against its differential output with e(v) at its points
@@ -83,7 +82,6 @@ module tatsu_model #(
     real t_held;            // time of the last sample taken, ns
     real t_sample_at;       // time of a sample not taken yet, ns
     bit tracking, holding, sample_due;
-    int range_errors;
 
     // ------------------------------------------------------------------
     // characterisation file
@@ -103,7 +101,7 @@ module tatsu_model #(
         real value, x, y, z;
         int tab;
 
-        vdd_char = UNSET; c_track = UNSET; beta = UNSET; slew = UNSET; f_loop = UNSET;
+        vdd_char = UNSET; rsource = UNSET; c_track = UNSET; beta = UNSET; slew = UNSET; f_loop = UNSET;
         t_sample = UNSET; t_hold = UNSET; t_track = UNSET; vocm = UNSET;
         tn[RON] = 0; tn[GAIN] = 0; pnx = 0; pny = 0;
 
@@ -121,6 +119,7 @@ module tatsu_model #(
                 if (count != 3 || !finite(value))
                     fatal_char($sformatf("line %0d: expected 'scalar NAME VALUE'", line_number));
                 if (name == "vdd_v") vdd_char = value;
+                else if (name == "rsource_ohm") rsource = value;
                 else if (name == "c_track_f") c_track = value;
                 else if (name == "beta") beta = value;
                 else if (name == "slew_v_per_s") slew = value;
@@ -196,14 +195,15 @@ module tatsu_model #(
         end
         $fclose(fd);
 
-        if (vdd_char == UNSET || c_track == UNSET || beta == UNSET || slew == UNSET || f_loop == UNSET
-            || t_sample == UNSET || t_hold == UNSET || t_track == UNSET || vocm == UNSET)
+        if (vdd_char == UNSET || rsource == UNSET || c_track == UNSET || beta == UNSET || slew == UNSET
+            || f_loop == UNSET || t_sample == UNSET || t_hold == UNSET || t_track == UNSET || vocm == UNSET)
             fatal_char("a scalar is missing");
         if (tn[RON] == 0 || tn[GAIN] == 0 || pnx == 0) fatal_char("a table or the pedestal grid is missing");
         for (int i = 0; i < tn[RON]; i++)
             if (ty[RON][i] <= 0.0) fatal_char("ron_ohm must be positive");
         for (int i = 0; i < tn[GAIN]; i++)
             if (ty[GAIN][i] <= 0.0) fatal_char("gain must be positive");
+        if (rsource < 0.0) fatal_char("rsource_ohm must not be negative");
         if (c_track <= 0.0 || beta <= 0.0 || beta > 1.0 || slew <= 0.0 || f_loop <= 0.0)
             fatal_char("c_track_f, slew_v_per_s and f_loop_hz must be positive and beta in (0, 1]");
         if (t_sample <= 0.0 || t_hold <= t_sample || t_track <= 0.0)
@@ -215,34 +215,29 @@ module tatsu_model #(
     // ------------------------------------------------------------------
     // tables
 
-    // linear interpolation in a table; a point outside it is counted and takes the edge
+    // linear interpolation in a table. A figure from beyond its ends would not
+    // be a characterised one, so a look-up there stops the model.
     function automatic real lookup(input int t, input real x);
         int i, n;
+        string name;
         n = tn[t];
         if (x < tx[t][0] || x > tx[t][n - 1]) begin
-            range_errors++;
-            if (range_errors <= 5)
-                $display("tatsu_model: WARNING: %g lies outside a table, %g to %g", x, tx[t][0], tx[t][n - 1]);
-            return x < tx[t][0] ? ty[t][0] : ty[t][n - 1];
+            name = t == RON ? "ron_ohm" : "gain";
+            $fatal(1, "tatsu_model: ERROR: %s: %s at %g lies outside the table, %g to %g",
+                   CHAR_FILE, name, x, tx[t][0], tx[t][n - 1]);
         end
         i = 0;
         while (i < n - 2 && x > tx[t][i + 1]) i++;
         return ty[t][i] + (ty[t][i + 1] - ty[t][i]) * (x - tx[t][i]) / (tx[t][i + 1] - tx[t][i]);
     endfunction
 
-    // bilinear interpolation in the pedestal grid; a point outside it is counted and takes the edge
+    // bilinear interpolation in the pedestal grid
     function automatic real pedestal(input real x, input real y);
         int i, j;
         real fx, fy;
-        if (x < px[0] || x > px[pnx - 1] || y < py[0] || y > py[pny - 1]) begin
-            range_errors++;
-            if (range_errors <= 5)
-                $display("tatsu_model: WARNING: sample %g after %g lies outside the pedestal grid", x, y);
-            if (x < px[0]) x = px[0];
-            if (x > px[pnx - 1]) x = px[pnx - 1];
-            if (y < py[0]) y = py[0];
-            if (y > py[pny - 1]) y = py[pny - 1];
-        end
+        if (x < px[0] || x > px[pnx - 1] || y < py[0] || y > py[pny - 1])
+            $fatal(1, {"tatsu_model: ERROR: %s: pedestal_v at sample %g after %g lies outside the grid, ",
+                       "%g to %g by %g to %g"}, CHAR_FILE, x, y, px[0], px[pnx - 1], py[0], py[pny - 1]);
         i = 0;
         while (i < pnx - 2 && x > px[i + 1]) i++;
         j = 0;
@@ -269,8 +264,6 @@ module tatsu_model #(
         int i;
         real a_v;
         a_v = lookup(GAIN, v);
-        if (v < tx[GAIN][0]) v = tx[GAIN][0];
-        if (v > tx[GAIN][tn[GAIN] - 1]) v = tx[GAIN][tn[GAIN] - 1];
         i = 0;
         while (i < tn[GAIN] - 2 && v > tx[GAIN][i + 1]) i++;
         return e_at[i] + (v - tx[GAIN][i]) * (1.0 / ty[GAIN][i] + 1.0 / a_v) / 2.0;
@@ -291,7 +284,7 @@ module tatsu_model #(
     // bottom plate over h ns, with its input moving linearly from a to b
     function automatic real track_step(input real v, input real a, input real b, input real h);
         real tau, slope, decay;
-        tau = (RSOURCE + lookup(RON, v)) * c_track * 1.0e9;
+        tau = (rsource + lookup(RON, v)) * c_track * 1.0e9;
         slope = (b - a) / h;
         decay = $exp(-h / tau);
         return b - tau * slope + (v - a + tau * slope) * decay;
@@ -352,7 +345,6 @@ module tatsu_model #(
     endtask
 
     initial begin
-        range_errors = 0;
         read_char();
         integrate_gain();
         tracking = 0;
@@ -428,9 +420,5 @@ module tatsu_model #(
         advance();
         holding = 1;
     end
-
-    // look-ups outside the tables take the nearest edge, and their count is
-    // printed for the bench
-    final $display("tatsu_model: outside_tables = %0d", range_errors);
 
 endmodule

@@ -4,15 +4,15 @@
 // WARM cycles first, then one held sample per cycle read 10 ns before the
 // next track. Each line of OUT is "time value", as the ngspice benches write.
 //
-// Parameters (iverilog -P): CHAR_FILE, the characterisation file, and RSOURCE.
+// Parameter (iverilog -P): CHAR_FILE, the characterisation file, which also
+// gives the source resistance on each input.
 // Plusargs: +out=FILE +vdd=V +points=N +bin=K +amp=V +vicm=V +fclk=HZ +warm=CYCLES
 //           +step=NS (the tone is updated every step, 1 ns unless given)
 
 `timescale 1ns / 1fs
 
 module tatsu_record_tb #(
-    parameter CHAR_FILE = "tatsu_char.txt",
-    parameter real RSOURCE = 100.0   // the benches' source resistance on each input
+    parameter CHAR_FILE = "tatsu_char.txt"
 );
 
     string char_file, out_file;
@@ -21,7 +21,7 @@ module tatsu_record_tb #(
     real vdd_pin, vss_pin, ibias_pin, inp, inn, outp, outn;
     logic clk;
 
-    tatsu_model #(.CHAR_FILE(CHAR_FILE), .RSOURCE(RSOURCE)) dut (
+    tatsu_model #(.CHAR_FILE(CHAR_FILE)) dut (
         .VDD(vdd_pin), .VSS(vss_pin), .CLK(clk), .HOLD(1'b0), .IBIAS(ibias_pin),
         .INP(inp), .INN(inn), .OUTP(outp), .OUTN(outn)
     );

@@ -13,7 +13,7 @@ proc cubic_char {} {
         "# ideal track-and-hold with a cubic pedestal"
         "scalar vdd_v 1.2" "scalar c_track_f 1e-12" "scalar beta 0.6" "scalar slew_v_per_s 1e8"
         "scalar f_loop_hz 2e7" "scalar t_sample_s 3e-9" "scalar t_hold_s 15e-9" "scalar t_track_s 15e-9"
-        "scalar vocm_v 0.55"
+        "scalar vocm_v 0.55" "scalar rsource_ohm 100"
         "table ron_ohm 2" "0.2 100" "0.9 100"
         "table gain 3" "-0.5 1e7" "0 1e7" "0.5 1e7"
         "grid pedestal_v 16 2"
@@ -72,6 +72,45 @@ test model-missing-scalar {a missing scalar stops the model} -body {
     model_sfdr [char_file no_beta.txt [string map {"scalar beta 0.6\n" ""} [cubic_char]]]
 } -match glob -result "error: the model stopped: *a scalar is missing"
 
+test model-missing-source {a file with no source resistance stops the model} -body {
+    model_sfdr [char_file no_source.txt [string map {"scalar rsource_ohm 100\n" ""} [cubic_char]]]
+} -match glob -result "error: the model stopped: *a scalar is missing"
+
+test model-negative-source {a negative source resistance stops the model} -body {
+    model_sfdr [char_file negative_source.txt [string map {"rsource_ohm 100" "rsource_ohm -100"} [cubic_char]]]
+} -match glob -result "error: the model stopped: *rsource_ohm must not be negative"
+
+# exit status of the model on a record, and its fatal line
+proc model_exit {char plusargs} {
+    set image [file join $::work exit.vvp]
+    exec iverilog -g2012 -o $image "-Ptatsu_record_tb.CHAR_FILE=\"$char\"" \
+        [file join $::root model tatsu_model.sv] [file join $::root model tatsu_record_tb.sv]
+    set code 0
+    if {[catch {exec vvp -n $image +out=[file join $::work exit.txt] {*}$plusargs 2>@1} output options]} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] ne "CHILDSTATUS"} {
+            error $output
+        }
+        set code [lindex $status 2]
+    }
+    set fatal [lindex [regexp -all -inline -line {^FATAL: .*$} $output] 0]
+    return [list $code [regsub {^FATAL: \S+: } $fatal {}]]
+}
+
+test model-outside-ron {an input below the ron table stops the model with a nonzero exit} -body {
+    set char [char_file narrow_ron.txt [string map {"0.2 100\n" "0.5 100\n"} [cubic_char]]]
+    model_exit $char {+vdd=1.2}
+} -match glob -result {1 {tatsu_model: ERROR: *narrow_ron.txt: ron_ohm at 0.4* lies outside the table, 0.5 to 0.9}}
+
+test model-outside-grid {a sample beyond the pedestal grid stops the bench} -body {
+    model_sfdr [char_file cubic.txt [cubic_char]] {+vdd=1.2 +amp=0.25}
+} -match glob -result "error: the model stopped: tatsu_model: ERROR: *cubic.txt: pedestal_v at sample 0.4* after * lies outside the grid, -0.45 to 0.45 by -0.45 to 0.45"
+
+test model-outside-gain {a held output beyond the gain table stops the bench} -body {
+    set text [string map {"table gain 3\n-0.5 1e7\n0 1e7\n0.5 1e7" "table gain 3\n-0.3 1e7\n0 1e7\n0.3 1e7"} [cubic_char]]
+    model_sfdr [char_file narrow_gain.txt $text]
+} -match glob -result "error: the model stopped: tatsu_model: ERROR: *narrow_gain.txt: gain at 0.4* lies outside the table, -0.3 to 0.3"
+
 test model-other-supply {the model refuses a supply that it was not characterised at} -body {
     model_sfdr [char_file supply.txt [cubic_char]] {+vdd=1.4}
 } -match glob -result "error: the model stopped: *supply 1.4 V, characterised at 1.2 V"
@@ -111,6 +150,24 @@ test pedestal-grid-hole {a level pair with no held sample is a hole} -body {
     catch {pedestal_grid $levels $sequence $rows 0} message
     set message
 } -match glob -result "the pedestal run has no held sample in cycle 9*"
+
+proc source_file {name lines} {
+    return [write_file [file join $::work $name] "[join $lines \n]\n"]
+}
+
+test source-resistance {the source resistance is read from the pedestal run} -body {
+    source_resistance [source_file source.txt {"rinp_ohm 100" "rinn_ohm 1.000e+02"}]
+} -result 100.0
+
+test source-resistance-unequal {sources that differ on the two inputs are refused} -body {
+    catch {source_resistance [source_file unequal.txt {"rinp_ohm 100" "rinn_ohm 50"}]} message
+    set message
+} -match glob -result "*unequal.txt: the sources differ, 100.0 ohm on inp and 50.0 ohm on inn"
+
+test source-resistance-missing {a pedestal run with no source line is refused} -body {
+    catch {source_resistance [source_file one_side.txt {"rinp_ohm 100"}]} message
+    set message
+} -match glob -result "*one_side.txt has no rinn_ohm"
 
 test gain-error-flat {e(v) is v/A for a flat gain} -body {
     format %.6g [gain_error {{-0.5 1000.0} {0.0 1000.0} {0.5 1000.0}} 0.4]

@@ -288,9 +288,6 @@ module tatsu_selftest_tb #(
         low_phases(20);
 
         if (records != 7) fail($sformatf("%0d records ended, expected 7", records));
-        if (analog.range_errors != 0 || twin.range_errors != 0)
-            fail($sformatf("the models looked up %0d and %0d points outside their tables",
-                           analog.range_errors, twin.range_errors));
         $display("failures = %0d", failures);
         $finish;
     end

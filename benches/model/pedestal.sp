@@ -22,7 +22,7 @@ run
 let vout = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn))/2
 let half = vdd_v/2
-shell rm -f pedestal.txt timing.txt
+shell rm -f pedestal.txt timing.txt source.txt
 
 * held output, its common mode and the boosted gate level at the end of each track
 let k = first
@@ -58,5 +58,11 @@ let t_track_s = tg1_rise - tclk_rise
 echo "t_sample_s $&t_sample_s" >> timing.txt
 echo "t_hold_s $&t_hold_s" >> timing.txt
 echo "t_track_s $&t_track_s" >> timing.txt
+
+* source resistors of the fixture, which the model takes as its own
+let rinp_ohm = @rinp[resistance]
+let rinn_ohm = @rinn[resistance]
+echo "rinp_ohm $&rinp_ohm" >> source.txt
+echo "rinn_ohm $&rinn_ohm" >> source.txt
 .endc
 .end

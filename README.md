@@ -159,18 +159,18 @@ The noise estimate at ff splits into 138.4 uVrms of sampled noise, 2kT(Cs + Cp +
 
 ## Model
 
-model/tatsu_model.sv is a real-number SystemVerilog model of the whole IP (module tatsu_model, the IP's pins with the analog ones as reals), written as its equations. In track each bottom plate follows its input through the source resistance and the on-resistance of S1 at its level. The fall of G1E takes the sample, and in hold the output moves at the slew rate or as one pole at the hold loop's unity-gain frequency towards the value at which the sample, plus the pedestal, less the OTA's finite-gain error e(v)/beta, equals the output. The pedestal is a grid against the sample and the previous held output (doc/notes/model-hold-memory.md, R28). Every parameter is read from a characterisation file of one corner, and the model refuses another supply than the one it was characterised at. The model has the HOLD input of the analog top level: a rising CLK edge with HOLD high starts no track, so the hold goes on. Its parameter DROOP (V/s, 0 by default) moves the held differential value linearly from the sample on, in every hold. The record testbench ties HOLD low.
+model/tatsu_model.sv is a real-number SystemVerilog model of the whole IP (module tatsu_model, the IP's pins with the analog ones as reals), written as its equations. In track each bottom plate follows its input through the source resistance and the on-resistance of S1 at its level. The fall of G1E takes the sample, and in hold the output moves at the slew rate or as one pole at the hold loop's unity-gain frequency towards the value at which the sample, plus the pedestal, less the OTA's finite-gain error e(v)/beta, equals the output. The pedestal is a grid against the sample and the previous held output (doc/notes/model-hold-memory.md, R28). Every parameter is read from a characterisation file of one corner, the source resistance included, and the model refuses another supply than the one it was characterised at. It also stops on a look-up beyond the ends of a table or of the pedestal grid, because a figure from there would not be a characterised one. The model has the HOLD input of the analog top level: a rising CLK edge with HOLD high starts no track, so the hold goes on. Its parameter DROOP (V/s, 0 by default) moves the held differential value linearly from the sample on, in every hold. The record testbench ties HOLD low.
 
 The characterisation file is written by the command bench model (benches/model.tcl), which lists every cell and simulates at the run's corner, through signoff's header and netlist, with the extracted core:
 
 | Deck | What it gives |
 |---|---|
-| benches/model/pedestal.sp | the whole circuit with a de Bruijn sequence of seven DC levels (54 clock cycles): the pedestal grid, the boosted gate level, the output common mode and the delays of G1E, G2 and G1 from the clock edges |
+| benches/model/pedestal.sp | the whole circuit with a de Bruijn sequence of seven DC levels (54 clock cycles): the pedestal grid, the boosted gate level, the output common mode, the delays of G1E, G2 and G1 from the clock edges, and the source resistance of the fixture's rinp and rinn |
 | a deck of S1's devices alone, taken from the netlist | Ron of S1 from 0.25 to 0.85 V at the boosted gate level |
 | a hold-capacitor deck | the hold capacitance at the corner, to which the bottom plate's wiring is added |
 | benches/model/ota.sp | the OTA in its hold configuration: the open-loop gain against differential output from -0.5 to 0.5 V, the hold loop's unity-gain frequency, its feedback factor and the slew rate on a 0.4 V step |
 
-The bench then runs the model in Icarus on the sfdr bench's 64-point record (model/tatsu_record_tb.sv), simulates the same record on the transistors, and prints model_sfdr_db, transistor_sfdr_db and sfdr_error_db, the figure of the locked row model_agreement. The bench model_sfdr makes the same characterisation and model run without the transistor record, and its sfdr_db is held to a row of the project's own, model_sfdr (at least 58 dB), at which the model fault is aimed. The bench fails with a message when a simulation fails, when the characterisation file is missing or garbled or a table or the grid has a hole, and when Icarus is missing or stops on an error (tests/model_test.tcl).
+The bench then runs the model in Icarus on the sfdr bench's 64-point record (model/tatsu_record_tb.sv), simulates the same record on the transistors, and prints model_sfdr_db, transistor_sfdr_db and sfdr_error_db, the figure of the locked row model_agreement. The bench model_sfdr makes the same characterisation and model run without the transistor record, and its sfdr_db is held to a row of the project's own, model_sfdr (at least 58 dB), at which the model fault is aimed. The bench fails with a message when a simulation fails, when the characterisation file is missing or garbled or a table or the grid has a hole, when the record looks up a point beyond a table or the grid, and when Icarus is missing or stops on an error (tests/model_test.tcl).
 
 Longer records run on the model from make targets, which write their results with the command that made each figure, failures included, into doc/model_results.md:
 

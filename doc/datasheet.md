@@ -168,10 +168,9 @@ model/tatsu_model.sv models the whole IP for simulations of the column ADC that 
 | Parameter | Default | Meaning |
 |---|---|---|
 | CHAR_FILE | tatsu_char.txt | characterisation file of one corner |
-| RSOURCE | 100.0 | resistance of the source on each input pin, ohm |
 | TICK | 5.0 | longest integration step while the inputs stand still, ns |
 
-The inputs are taken as moving linearly between their changes, so a testbench should update them at least every nanosecond for a tone near Nyquist (model/tatsu_record_tb.sv uses 1 ns). The model stops with a message on a characterisation file that is missing, garbled or has a hole, and at a supply 5 mV or more away from the one it was characterised at. It counts the look-ups that fall outside its tables and prints the count at the end. A characterisation file is written at a corner by the model_sfdr bench, for example by `make build/model/tatsu_char_tt.txt`. The main figures of the files that the model_sfdr bench wrote in the clean-clone CI run of commit 8be7d14 (extracted core) are:
+The inputs are taken as moving linearly between their changes, so a testbench should update them at least every nanosecond for a tone near Nyquist (model/tatsu_record_tb.sv uses 1 ns). The source resistance on each input pin is not a parameter. The characterisation file gives it as rsource_ohm, read from the bench fixture's source resistors, so a testbench must drive the pins as that fixture does (100 ohm per side). The model stops with a message on a characterisation file that is missing, garbled or has a hole, at a supply 5 mV or more away from the one it was characterised at, and at a look-up beyond the ends of a table or of the pedestal grid, which names the table and the value. A characterisation file is written at a corner by the model_sfdr bench, for example by `make build/model/tatsu_char_tt.txt`. The main figures of the files that the model_sfdr bench wrote in the clean-clone CI run of commit 8be7d14 (extracted core) are:
 
 | Figure | tt, 1.2 V, 27 C | ss, 1.1 V, 0 C | ff, 1.4 V, 70 C |
 |---|---|---|---|
