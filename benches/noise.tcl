@@ -25,12 +25,20 @@ if {[catch {core_capacitors $netlist_text} caps]} {
     fail $caps
 }
 
-# hold capacitance at the corner's cap models
-set cs [hold_capacitance $caps $header]
+# hold capacitance at the corner's cap models, with the wiring across it
+if {[catch {
+    set plate [dict create p [plate_wiring $caps p] n [plate_wiring $caps n]]
+} message]} {
+    fail $message
+}
+set cs [expr {[hold_capacitance $caps $header] + [dict get $plate p]}]
 set cp [dict get $caps wire_p]
 
 # ota in hold, with the same hold capacitors and top-plate loads
 set hold_lines [hold_cap_lines $caps]
+foreach side {p n} {
+    lappend hold_lines "cplate$side bot$side top$side [dict get $plate $side]"
+}
 set handle [open [file join $root benches noise ota_noise.sp] r]
 set body [read $handle]
 close $handle
@@ -71,6 +79,7 @@ if {[catch {
 set total [rss [expr {sqrt($sampled_v2)}] [expr {sqrt($ota_v2)}]]
 
 puts [format "cs_pf = %.4f" [expr {$cs * 1e12}]]
+puts [format "plate_ff = %.2f" [expr {[dict get $plate p] * 1e15}]]
 puts [format "cp_pf = %.4f" [expr {$cp * 1e12}]]
 puts [format "cin_pf = %.4f" [expr {$cin * 1e12}]]
 puts [format "vn_sampled_uvrms = %.2f" [expr {sqrt($sampled_v2) * 1e6}]]

@@ -150,13 +150,15 @@ proc instance_parameters {fields} {
     return $parameters
 }
 
-# hold capacitors (cap_mim_m3_1 between top and bottom plate) and the
-# plain capacitors on each top plate, from the tatsu_core subcircuit
+# hold capacitors (cap_mim_m3_1 between top and bottom plate), the plain
+# capacitors on each top plate, and those across the hold capacitors, from the
+# tatsu_core subcircuit
 proc core_capacitors {netlist_text} {
     set result [dict create]
     foreach side {p n} {
         dict set result hold_$side {}
         dict set result wire_$side 0.0
+        dict set result plate_$side 0.0
     }
     foreach line [subckt_lines $netlist_text tatsu_core] {
         set fields [regexp -all -inline {\S+} $line]
@@ -177,11 +179,11 @@ proc core_capacitors {netlist_text} {
         } elseif {[string index $name 0] eq "c" && [llength $fields] >= 4} {
             set nodes [lrange $fields 1 2]
             foreach side {p n} {
-                if {"top$side" in $nodes && "bot$side" ni $nodes} {
-                    set value [lindex $fields 3]
-                    regexp {^(?:c|value)=(.+)$} $value -> value
-                    dict set result wire_$side [expr {[dict get $result wire_$side] + [spice_number $value]}]
-                }
+                if {"top$side" ni $nodes} continue
+                set key [expr {"bot$side" in $nodes ? "plate_$side" : "wire_$side"}]
+                set value [lindex $fields 3]
+                regexp {^(?:c|value)=(.+)$} $value -> value
+                dict set result $key [expr {[dict get $result $key] + [spice_number $value]}]
             }
         }
     }
@@ -191,4 +193,45 @@ proc core_capacitors {netlist_text} {
         }
     }
     return $result
+}
+
+# Magic's sky130 deck keeps the MiM plane out of the stack between metal3 and
+# metal4, so it takes the metal4 over a cap_mim_m3_1's top-plate contact for
+# wiring above the unit's own bottom plate, which is the device counted twice.
+# The area term is the deck's metal4 to metal3 overlap. The edge term and the
+# contact's inset from the drawn W fit the kit cell extracted alone at 5, 11.03,
+# 18.8 and 20 um, and hold for square units only.
+set own_overlap_area 84.03e-18
+set own_overlap_edge 44.93e-18
+set own_overlap_inset 0.39
+
+proc own_plate_overlap {units} {
+    global own_overlap_area own_overlap_edge own_overlap_inset
+    set total 0.0
+    foreach unit $units {
+        lassign $unit width length mf
+        foreach name {width length mf} {
+            check_positive $name [set $name]
+        }
+        if {$width != $length} {
+            error "unit of $width by $length um is not square, and the overlap is known for square units only"
+        }
+        set contact [expr {$width - $own_overlap_inset}]
+        set unit_overlap [expr {$own_overlap_area * $contact * $contact + $own_overlap_edge * 4.0 * $contact}]
+        set total [expr {$total + $mf * $unit_overlap}]
+    }
+    return $total
+}
+
+# real capacitance across one side's hold capacitor: the extracted
+# plate-to-plate capacitance less the units' own overlap
+proc plate_wiring {caps side} {
+    set extracted [dict get $caps plate_$side]
+    set own [own_plate_overlap [dict get $caps hold_$side]]
+    set wiring [expr {$extracted - $own}]
+    if {$wiring < 0} {
+        error [format "the extraction puts %.2f fF across the hold capacitor of side %s, less than the units' own overlap of %.2f fF, so it no longer counts the device twice" \
+            [expr {$extracted * 1e15}] $side [expr {$own * 1e15}]]
+    }
+    return $wiring
 }

@@ -123,6 +123,11 @@ test core-wire {plain capacitors on each top plate, not across the hold capacito
     list [close_to [dict get $caps wire_p] 80e-15 1e-9] [close_to [dict get $caps wire_n] 80e-15 1e-9]
 } -result {1 1}
 
+test core-plate {plain capacitors across each hold capacitor, in either node order} -body {
+    set caps [core_capacitors $case_text]
+    list [close_to [dict get $caps plate_p] 5e-15 1e-9] [dict get $caps plate_n]
+} -result {1 0.0}
+
 test core-missing {a netlist without tatsu_core must fail} -body {
     core_capacitors ".subckt tatsu_ota a b\n.ends\n"
 } -returnCodes error -match glob -result {no subcircuit tatsu_core*}
@@ -130,5 +135,48 @@ test core-missing {a netlist without tatsu_core must fail} -body {
 test core-no-hold {tatsu_core without hold capacitors must fail} -body {
     core_capacitors ".subckt tatsu_core topp botp\nc1 topp 0 80f\n.ends\n"
 } -returnCodes error -match glob -result {no cap_mim_m3_1 between topp*}
+
+# plate wiring
+
+test own-overlap-sizes {kit cell extracted alone by Magic at four sizes} -body {
+    set values {}
+    foreach {size extracted} {5 2.61423e-15 11.03 11.425e-15 18.8 31.7884e-15 20 35.8378e-15} {
+        lappend values [close_to [own_plate_overlap [list [list $size $size 1]]] $extracted 1e-3]
+    }
+    set values
+} -result {1 1 1 1}
+
+test own-overlap-units {units and mf add up} -body {
+    set one [own_plate_overlap {{11.03 11.03 1}}]
+    set four [own_plate_overlap {{11.03 11.03 1} {11.03 11.03 1} {11.03 11.03 2}}]
+    close_to $four [expr {4 * $one}] 1e-12
+} -result 1
+
+test own-overlap-rectangle {a unit that is not square must fail} -body {
+    own_plate_overlap {{20 5 1}}
+} -returnCodes error -match glob -result {*not square*}
+
+set plate_text [tcltest::viewFile [file join $root tests cases core_plates.spice]]
+
+test plate-drawn {the drawn array: 46.78 fF across four units leaves 1.08 fF of wiring} -body {
+    set caps [core_capacitors $plate_text]
+    list [close_to [dict get $caps plate_p] 46.7823e-15 1e-9] \
+        [close_to [plate_wiring $caps p] 1.0814e-15 1e-3] [close_to [plate_wiring $caps n] 1.0744e-15 1e-3]
+} -result {1 1 1}
+
+test plate-drawn-wire {the coupling to the other side's bottom plate stays top-plate wiring} -body {
+    set caps [core_capacitors $plate_text]
+    close_to [dict get $caps wire_p] [expr {1.77067e-14 + 9.11607e-15 + 1.0933e-15}] 1e-9
+} -result 1
+
+test plate-counted-once {less than the units' own overlap must fail} -body {
+    plate_wiring [core_capacitors $case_text] p
+} -returnCodes error -match glob -result {*no longer counts the device twice}
+
+test sampled-drawn {ff reading: Cs 0.8749 pF with 1.08 fF of plate wiring, Cp 28.7 fF, Cin 0.643 pF at 343.15 K} -body {
+    set caps [core_capacitors $plate_text]
+    set cs [expr {0.8749e-12 + [plate_wiring $caps p]}]
+    close_to [expr {sqrt([sampled_noise_v2 $cs 28.7e-15 0.643e-12 343.15]) * 1e6}] 138.243 1e-4
+} -result 1
 
 cleanupTests

@@ -81,7 +81,7 @@ Extraction adds this wiring capacitance (build/signoff/tatsu_core/netlists/tatsu
 | OUTP, OUTN | 20 fF | 3.1 fF | 7.9 to 8.1 fF | 1.5 fF to the input of its side |
 | top plate of a boost capacitor | none | 4.0 to 4.4 fF | 40.9 fF | 32.8 fF to its bottom plate |
 
-Each top plate of the array sees about 11 fF of routing beside its 17.7 fF to VSS, against the 10 fF of the estimate, and each gate line about 12 fF more than estimated. The P and N sides agree within 0.1 fF. The gate lines' extra load and the precharge of the drivers changed two cells after extraction (R23 and R24 in doc/design_review.rst). The plate-to-plate coupling probably counts part of the MIM device twice. It is in parallel with the hold capacitors, where the flip-around gain does not depend on it, and with each boost capacitor, where it raises the boosted level by about 4 mV by calculation.
+Each top plate of the array sees about 11 fF of routing beside its 17.7 fF to VSS, against the 10 fF of the estimate, and each gate line about 12 fF more than estimated. The P and N sides agree within 0.1 fF. The gate lines' extra load and the precharge of the drivers changed two cells after extraction (R23 and R24 in doc/design_review.rst). Most of the plate-to-plate coupling is the MIM device counted twice, because Magic takes the metal4 contact that covers each cap_mim_m3_1 unit for wiring over the unit's own bottom plate. That is 45.7 fF of the 46.8 fF across a hold capacitor and 31.8 fF of the 32.8 fF across a boost capacitor (doc/notes/noise-plate-overlap.md). The benches simulate it in parallel with the hold capacitors, where the flip-around gain does not depend on it but the pedestal and the loop's beta do, and with each boost capacitor, where it raises the boosted level by about 4 mV by calculation. The noise bench counts only the remaining 1.1 fF as hold capacitance.
 
 ## Results
 
