@@ -34,24 +34,24 @@ C {lab_pin.sym} 740 30 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} 700 0 0 0 {name=l11 lab=NBIAS}
 C {lab_pin.sym} 740 0 0 0 {name=l12 lab=VSS}
 T {tail, about 75 uA from nbias for slew into the 10 pF miller capacitors} 760 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 0 0 0 {name=M3 W=170 L=5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 0 0 0 {name=M3 W=240 L=8 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1000 30 0 0 {name=l13 lab=X1}
 C {lab_pin.sym} 1000 -30 0 0 {name=l14 lab=VDD}
 C {lab_pin.sym} 960 0 0 0 {name=l15 lab=PL}
 C {lab_pin.sym} 1000 0 0 0 {name=l16 lab=VDD}
-T {fixed load, 850 um2 and 3/4 of the current on its own bias, so its mismatch stays small} 1020 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 0 0 0 {name=M4 W=170 L=5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {fixed load on its own bias, 1920 um2 and 3/4 of the current, so its mismatch stays small} 1020 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 0 0 0 {name=M4 W=240 L=8 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 30 0 0 {name=l17 lab=X2}
 C {lab_pin.sym} 1260 -30 0 0 {name=l18 lab=VDD}
 C {lab_pin.sym} 1220 0 0 0 {name=l19 lab=PL}
 C {lab_pin.sym} 1260 0 0 0 {name=l20 lab=VDD}
-T {fixed load, 850 um2 and 3/4 of the current on its own bias, so its mismatch stays small} 1280 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=M12 W=4 L=2.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {fixed load on its own bias, 1920 um2 and 3/4 of the current, so its mismatch stays small} 1280 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=M12 W=3.2 L=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 30 0 0 {name=l21 lab=VCTL}
 C {lab_pin.sym} 1520 -30 0 0 {name=l22 lab=VDD}
 C {lab_pin.sym} 1480 0 0 0 {name=l23 lab=VCTL}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=VDD}
-T {cm amplifier diode, small so that vctl moves the controlled loads by 3.8 times its current} 1540 40 0 0 0.2 0.2 {}
+T {cm amplifier diode, small so that vctl moves the controlled loads by 5 times its current} 1540 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=M19 W=25 L=2.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l25 lab=CMD}
 C {lab_pin.sym} 220 170 0 0 {name=l26 lab=VDD}
@@ -70,12 +70,12 @@ C {lab_pin.sym} 740 230 0 0 {name=l34 lab=CMT}
 C {lab_pin.sym} 700 200 0 0 {name=l35 lab=X2}
 C {lab_pin.sym} 740 200 0 0 {name=l36 lab=VSS}
 T {senses x2, wide for tail headroom} 760 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 200 0 0 {name=M15 W=120 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 200 0 0 {name=M15 W=88 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1000 170 0 0 {name=l37 lab=VCTL}
 C {lab_pin.sym} 1000 230 0 0 {name=l38 lab=CMT}
 C {lab_pin.sym} 960 200 0 0 {name=l39 lab=CMC}
 C {lab_pin.sym} 1000 200 0 0 {name=l40 lab=VSS}
-T {cmfb input, small for a light load on the cmfb capacitors} 1020 240 0 0 0.2 0.2 {}
+T {cmfb input, at the current density of m13 and m14, so that cmc sits at the level of x1 and x2} 1020 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 200 0 0 {name=M16 W=160 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 170 0 0 {name=l41 lab=CMT}
 C {lab_pin.sym} 1260 230 0 0 {name=l42 lab=VSS}
@@ -106,53 +106,53 @@ C {lab_pin.sym} 1260 370 0 0 {name=l66 lab=VDD}
 C {lab_pin.sym} 1220 400 0 0 {name=l67 lab=PBIAS}
 C {lab_pin.sym} 1260 400 0 0 {name=l68 lab=VDD}
 T {output source, about 80 uA for the second-stage gm} 1280 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 460 600 0 0 {name=R3 W=2 L=4.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 460 600 0 0 {name=R3 W=2 L=7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 460 570 0 0 {name=l77 lab=X1}
 C {lab_pin.sym} 460 630 0 0 {name=l78 lab=Z1}
 C {lab_pin.sym} 440 600 0 0 {name=l79 lab=VSS}
-T {nulling resistor, about 2.3 kohm, above 1/gm5 for phase margin} 500 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 600 0 0 {name=R4 W=2 L=4.5 model=res_high_po spiceprefix=X mult=1}
+T {nulling resistor, about 1.2 kohm, above 1/gm5 for phase margin} 500 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 600 0 0 {name=R4 W=2 L=7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 720 570 0 0 {name=l80 lab=X2}
 C {lab_pin.sym} 720 630 0 0 {name=l81 lab=Z2}
 C {lab_pin.sym} 700 600 0 0 {name=l82 lab=VSS}
-T {nulling resistor, about 2.3 kohm, above 1/gm5 for phase margin} 760 640 0 0 0.2 0.2 {}
+T {nulling resistor, about 1.2 kohm, above 1/gm5 for phase margin} 760 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 980 600 0 0 {name=C1 model=cap_mim_m3_1 W=69.6 L=69.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 980 570 0 0 {name=l83 lab=Z1}
 C {lab_pin.sym} 980 630 0 0 {name=l84 lab=OUTP}
-T {nulling resistor, about 2.3 kohm, above 1/gm5 for phase margin} 1020 640 0 0 0.2 0.2 {}
+T {miller, 10 pF for first-stage noise} 1020 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 600 0 0 {name=C2 model=cap_mim_m3_1 W=69.6 L=69.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1240 570 0 0 {name=l85 lab=Z2}
 C {lab_pin.sym} 1240 630 0 0 {name=l86 lab=OUTN}
-T {nulling resistor, about 2.3 kohm, above 1/gm5 for phase margin} 1280 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 600 0 0 {name=C5 model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
+T {miller, 10 pF for first-stage noise} 1280 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 600 0 0 {name=C5 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 570 0 0 {name=l87 lab=OUTP}
 C {lab_pin.sym} 1500 630 0 0 {name=l88 lab=VSS}
-T {nulling resistor, about 2.3 kohm, above 1/gm5 for phase margin} 1540 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 800 0 0 {name=C6 model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
+T {7 pF, lowers the output-node noise} 1540 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 800 0 0 {name=C6 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 770 0 0 {name=l89 lab=OUTN}
 C {lab_pin.sym} 200 830 0 0 {name=l90 lab=VSS}
-T {nulling resistor, about 2.3 kohm, above 1/gm5 for phase margin} 240 840 0 0 0.2 0.2 {}
+T {7 pF, lowers the output-node noise} 240 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 800 0 0 {name=C7 model=cap_mim_m3_1 W=4.33 L=4.33 MF=1 spiceprefix=X}
 C {lab_pin.sym} 460 770 0 0 {name=l91 lab=INP}
 C {lab_pin.sym} 460 830 0 0 {name=l92 lab=X2}
-T {nulling resistor, about 2.3 kohm, above 1/gm5 for phase margin} 500 840 0 0 0.2 0.2 {}
+T {cancels the gate-drain charge of m1} 500 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 800 0 0 {name=C8 model=cap_mim_m3_1 W=4.33 L=4.33 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 770 0 0 {name=l93 lab=INN}
 C {lab_pin.sym} 720 830 0 0 {name=l94 lab=X1}
-T {nulling resistor, about 2.3 kohm, above 1/gm5 for phase margin} 760 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1000 0 0 {name=M9 W=15.4 L=2.25 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {cancels the gate-drain charge of m2} 760 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1000 0 0 {name=M9 W=16 L=1.8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 970 0 0 {name=l101 lab=VDD}
 C {lab_pin.sym} 220 1030 0 0 {name=l102 lab=X1}
 C {lab_pin.sym} 180 1000 0 0 {name=l103 lab=VCTL}
 C {lab_pin.sym} 220 1000 0 0 {name=l104 lab=VDD}
-T {controlled load, a quarter of the current, for the cm correction} 240 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 1000 0 0 {name=M10 W=15.4 L=2.25 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {controlled load, a quarter of the current, short for the vctl pole} 240 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 1000 0 0 {name=M10 W=16 L=1.8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 970 0 0 {name=l105 lab=VDD}
 C {lab_pin.sym} 480 1030 0 0 {name=l106 lab=X2}
 C {lab_pin.sym} 440 1000 0 0 {name=l107 lab=VCTL}
 C {lab_pin.sym} 480 1000 0 0 {name=l108 lab=VDD}
-T {controlled load, a quarter of the current, for the cm correction} 500 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 1000 0 0 {name=M11 W=61 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {controlled load, a quarter of the current, short for the vctl pole} 500 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 1000 0 0 {name=M11 W=24.4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 970 0 0 {name=l109 lab=VDD}
 C {lab_pin.sym} 740 1030 0 0 {name=l110 lab=VCTL}
 C {lab_pin.sym} 700 1000 0 0 {name=l111 lab=PBIAS}
@@ -185,7 +185,7 @@ C {lab_pin.sym} 360 1230 0 0 {name=l129 lab=RAIL}
 C {lab_pin.sym} 400 1230 0 0 {name=l130 lab=VDD}
 C {lab_pin.sym} 400 1370 0 0 {name=l131 lab=VSS}
 T {gr, boosted p1 from the rail; s5 would lower the level of g1} 520 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1600 0 0 {name=M23 W=28 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1600 0 0 {name=M23 W=39.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 1570 0 0 {name=l201 lab=VDD}
 C {lab_pin.sym} 220 1630 0 0 {name=l202 lab=PL}
 C {lab_pin.sym} 180 1600 0 0 {name=l203 lab=PL}
@@ -197,7 +197,7 @@ C {lab_pin.sym} 480 1630 0 0 {name=l206 lab=VSS}
 C {lab_pin.sym} 440 1600 0 0 {name=l207 lab=NBIAS}
 C {lab_pin.sym} 480 1600 0 0 {name=l208 lab=VSS}
 T {about 5 uA for the fixed-load bias} 500 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 1600 0 0 {name=M24 W=1 L=2.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 1600 0 0 {name=M24 W=0.8 L=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 1570 0 0 {name=l301 lab=VDD}
 C {lab_pin.sym} 740 1630 0 0 {name=l302 lab=LATCH_N}
 C {lab_pin.sym} 700 1600 0 0 {name=l303 lab=VCTL}

@@ -89,6 +89,9 @@ end
 alter vvod dc=0
 alterparam stepv=0.2
 reset
+* at the default gmin the first steps stalled below 1e-20 s at ss with the
+* split first-stage loads
+option gmin=1e-15
 tran 0.5n 1.5u 0.9u 1n
 let vout = v(outp) - v(outn)
 meas tran vstart find vout at=0.999u
