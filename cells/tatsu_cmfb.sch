@@ -15,19 +15,19 @@ C {ipin.sym} -200 280 0 0 {name=p8 lab=P2}
 C {ipin.sym} -200 320 0 0 {name=p9 lab=P2B}
 C {iopin.sym} -200 360 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -200 400 0 0 {name=p11 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C1 model=cap_mim_m3_1 W=12.25 L=12.25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l1 lab=OUTP}
 C {lab_pin.sym} 200 30 0 0 {name=l2 lab=CMC}
-T {sense, 0.2 pF} 240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 0 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {sense, 0.3 pF, the largest the output load allows, for cm loop gain} 240 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 0 0 0 {name=C2 model=cap_mim_m3_1 W=12.25 L=12.25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 460 -30 0 0 {name=l3 lab=OUTN}
 C {lab_pin.sym} 460 30 0 0 {name=l4 lab=CMC}
-T {sense, 0.2 pF} 500 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 0 0 0 {name=C3 model=cap_mim_m3_1 W=14.2 L=14.2 MF=1 spiceprefix=X}
+T {sense, 0.3 pF, the largest the output load allows, for cm loop gain} 500 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 0 0 0 {name=C3 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 0 {name=l5 lab=TP}
 C {lab_pin.sym} 720 30 0 0 {name=l6 lab=BP}
 T {refresh, twice the sense for a one-third step ratio} 760 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 0 0 0 {name=C4 model=cap_mim_m3_1 W=14.2 L=14.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 0 0 0 {name=C4 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 0 {name=l7 lab=TN}
 C {lab_pin.sym} 980 30 0 0 {name=l8 lab=BN}
 T {refresh, twice the sense for a one-third step ratio} 1020 40 0 0 0.2 0.2 {}

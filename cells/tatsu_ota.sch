@@ -46,12 +46,12 @@ C {lab_pin.sym} 1260 -30 0 0 {name=l18 lab=VDD}
 C {lab_pin.sym} 1220 0 0 0 {name=l19 lab=PL}
 C {lab_pin.sym} 1260 0 0 0 {name=l20 lab=VDD}
 T {fixed load on its own bias, 1920 um2 and 3/4 of the current, so its mismatch stays small} 1280 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=M12 W=3.2 L=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=M12 W=2.6 L=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 30 0 0 {name=l21 lab=VCTL}
 C {lab_pin.sym} 1520 -30 0 0 {name=l22 lab=VDD}
 C {lab_pin.sym} 1480 0 0 0 {name=l23 lab=VCTL}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=VDD}
-T {cm amplifier diode, small so that vctl moves the controlled loads by 5 times its current} 1540 40 0 0 0.2 0.2 {}
+T {cm amplifier diode, small so that vctl moves the controlled loads by 6 times its current} 1540 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=M19 W=25 L=2.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l25 lab=CMD}
 C {lab_pin.sym} 220 170 0 0 {name=l26 lab=VDD}
@@ -197,7 +197,7 @@ C {lab_pin.sym} 480 1630 0 0 {name=l206 lab=VSS}
 C {lab_pin.sym} 440 1600 0 0 {name=l207 lab=NBIAS}
 C {lab_pin.sym} 480 1600 0 0 {name=l208 lab=VSS}
 T {about 5 uA for the fixed-load bias} 500 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 1600 0 0 {name=M24 W=0.8 L=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 1600 0 0 {name=M24 W=0.65 L=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 1570 0 0 {name=l301 lab=VDD}
 C {lab_pin.sym} 740 1630 0 0 {name=l302 lab=LATCH_N}
 C {lab_pin.sym} 700 1600 0 0 {name=l303 lab=VCTL}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began by reading and calculation, without simulation. Each finding below states the case that fails, its severity, the change made to the plan and the bench or run that covers it. Findings R10 and R11 came from a second reading of the plan, R12 to R22 from a review of the first cut, R23 to R27 from simulations of the extracted core, R28 from the characterisation of the real-number model, and R46 to R51 from the self-test mode. R10 was reproduced in a block simulation (6.9 mV at tt) before its fix. R11 was designed out from the start, so the failing gate clamp was not simulated, and the bootdrv bench measures the droop of the driver that was built.
+The plan was reviewed before design work began by reading and calculation, without simulation. Each finding below states the case that fails, its severity, the change made to the plan and the bench or run that covers it. Findings R10 and R11 came from a second reading of the plan, R12 to R22 from a review of the first cut, R23 to R27 from simulations of the extracted core, R28 from the characterisation of the real-number model, R29 to R31, R36 to R41 and R45 from a third review after the drawn core and the model, and R46 to R51 from the self-test mode. R10 was reproduced in a block simulation (6.9 mV at tt) before its fix. R11 was designed out from the start, so the failing gate clamp was not simulated, and the bootdrv bench measures the droop of the driver that was built.
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +151,57 @@ The plan was reviewed before design work began by reading and calculation, witho
      - The plan's model takes the pedestal as a function of the sample alone. The first stage of the OTA is not reset in track and keeps about 0.8 times the previous held output when S4 closes, so each held sample carries up to 1 mV of the previous one, which makes most of the HD3 at 31/64 fclk. A model without it reads about 86 dB at ss against 69.1 dB on the transistors.
      - moderate
      - The pedestal is a grid against the sample and the previous held output, measured with a de Bruijn sequence of seven DC levels on the whole circuit, and the model keeps the previous output as a state. A part of the error that depends on the input moving in track is not modelled (doc/notes/model-hold-memory.md).
-     - model and model_sfdr benches, model_agreement row, open in signoff/pending at ss and ff
+     - model and model_sfdr benches, model_agreement row. With S5 (R29) the first stage holds no memory, and the row is met at every corner
+   * - R29
+     - The OTA's first stage is not reset in track, so each hold starts from the state that the previous hold left. At ff a full-scale sample read 2 mV off after a hold of the same sign and 3.3 mV after one of the opposite sign, and at ss the held value less the sampled charge carried 134 uV of HD3, which set the SFDR (69.1 dB) and the model's miss.
+     - serious
+     - S5 (M17, 4/0.15 um) shorts X1 and X2 in track and opens with S1 after S2, on GR, a boosted copy of P1 from a fourth differential driver inside tatsu_ota, padded to the load of G1. X1 - X2 reads 9 uV at the sample at ss, 1.1 V, 0 C, after a hold at -0.4 V (kick deck on the extracted core). The neutralising capacitors stay, because the input capacitance rises without them (doc/notes/ota-neutralisation-kept.md).
+     - memory bench and review_memory row at every corner, review_kick, sfdr, model_agreement; make memory-staircase at ss; fault s5_across_outputs
+   * - R30
+     - The first-stage loads were pfet_01v8_lvt devices of 161 um2 at gm_load/gm_in of 0.39, about 31 % of the offset variance.
+     - serious
+     - Each load is split. The fixed part (M3, M4, 240/8 um, 1920 um2) runs on its own bias PL and carries about three quarters of the current, and the controlled part (M9, M10, 16/1.8 um) on VCTL carries the rest. The input pair alone gives an output sigma of about 1.13 mV at ss, so the plan's 1.05 mV is not reached with this pair (doc/notes/selftest-mismatch-redraw.md).
+     - held_error_mismatch row; 100 seeds at ss in the README
+   * - R31
+     - The common-mode amplifier's tail M16 sat in triode at ss and ff (Vds 44 mV against a Vdsat of 59 mV at ss).
+     - serious
+     - The second stage (M5, M6, 45.6/2 um) lifts X1 and X2 to 0.64 V at ss, and the tail carries about 40 uA instead of 47 (doc/notes/ota-second-stage-level.md).
+     - review_m16_margin row from the held bench at every locked corner, and the m16_margin row of the crossed configuration
+   * - R36
+     - A look-up outside one of the model's tables had been turned into a warning, so a figure from an extrapolated table could pass.
+     - minor
+     - It is an error that stops the model again, with the table and the value in its message (doc/notes/model-table-range.md).
+     - tests/model_test.tcl
+   * - R37
+     - The noise row is out of reach for this architecture: the sampled term is 138.4 uVrms at ff and the input pair alone adds 58 uVrms.
+     - serious
+     - Marked out of reach in the locked limits. The row stays in signoff/pending with its best figure, and the OTA's changes above must not raise it. The OTA term fell from 98 to 89 uVrms, because the output capacitors are 7.2 pF and the second stage has more phase margin.
+     - noise row, pending
+   * - R38
+     - Extraction puts 46.8 fF between each top plate and its own bottom plate, counted in neither Cs nor Cp.
+     - minor
+     - 45.7 fF of it is the MIM device counted twice by the extraction deck's plane order, and 1.08 fF is wiring, which the noise sum counts as hold capacitance (doc/notes/noise-plate-overlap.md).
+     - noise bench (plate_ff), tests/noise_test.tcl
+   * - R39
+     - Regular-threshold pfet_01v8 loads cannot be biased from 1.1 V: their threshold is about 1.1 V at ss, 0 C.
+     - serious
+     - The loads stay pfet_01v8_lvt, with the fixed part long and large for matching.
+     - review_m16_margin and the OTA hold deck's operating point (benches/ota_hold.sp)
+   * - R40
+     - Loads large enough for matching pull the pole at VCTL into the common-mode loop's crossover.
+     - serious
+     - Only the controlled quarter is on VCTL, M11 carries most of M15's current past M12, so M12 is mirrored five times into the controlled loads, and the controlled loads are 1.8 um long. A first cut with fixed loads on PBIAS latched the first stage at power-up, so the fixed loads have a bias of their own, which a detector pulls to the supply when VCTL leaves its range (doc/notes/ota-cm-loop-split.md, doc/notes/ota-split-load-latch.md).
+     - pm_cmfb row, startup row
+   * - R41
+     - S5 on G1 would lower the level of G1 by 41 to 52 mV, below the floor at ss with low capacitance.
+     - serious
+     - S5 has its own driver (GR), and the core keeps its load and its ports.
+     - review_gate_level_ss and review_gate_level_ff rows, overstress row
+   * - R45
+     - A saturated common-mode tail and the rail's amplifier add supply current.
+     - minor
+     - The tail carries about 40 uA, and the output sources 80 uA each. The rail's amplifier is not built yet.
+     - supply_current row at tt
    * - R46
      - The clock generator's hold phase net was labelled hold, and SPICE names are not case-sensitive, so the new HOLD port and the hold phase were one net. The tie cell that holds HOLD low in every analog bench would have held P2 low for good.
      - serious

@@ -19,13 +19,13 @@ Tatsu is a fully differential track-and-hold on SKY130 for the 10-bit column ADC
         |             +-- S3 (G2) -- OUTN           |    S4 (G1): OUTP to OUTN  |
         +-------------------------------------------|---------------------------+
                         TOPP -> OTA INN, TOPN -> OTA INP
- IBIAS -> tatsu_boostrail -> RAIL -> the three tatsu_bootdrv
+ IBIAS -> tatsu_boostrail -> RAIL -> the three tatsu_bootdrv and the reset driver in tatsu_ota
  IBIAS -> tatsu_bias -> PBIAS NBIAS VX VOCM VCMB -> tatsu_ota -> OUTP OUTN -> ADC 1 pF per side
-                                                      ^              |
-                                                      +-- CMC -- tatsu_cmfb (P1, P2, VOCM, VCMB)
+                                                    ^  ^              |
+                             S5 (GR): X1 to X2 -----+  +-- CMC -- tatsu_cmfb (P1, P2, VOCM, VCMB)
 ```
 
-In track (CLK high) the bottom plates follow the inputs through S1 and the top plates are held at VX through S2, while S4 shorts the OTA outputs. S2 opens first (P1E falls at least 2 ns before P1), which fixes the charge on the top plates, so the charge that S1 then injects cannot reach them. In hold S3 connects each bottom plate to its output. The OTA convention is OUTP - OUTN = A (INP - INN). Every bench reads the held sample 10 ns before CLK rises. The IP's top level tatsu holds the analog top level tatsu_analog and the self-test sequencer tatsu_selftest, whose HOLD output keeps the clock generator in hold (see Self-test mode).
+In track (CLK high) the bottom plates follow the inputs through S1 and the top plates are held at VX through S2, while S4 shorts the OTA outputs and S5 shorts the first-stage outputs X1 and X2 inside the OTA, so that every hold starts from the same first-stage state whatever the previous sample was. S5 is driven by GR, a boosted copy of P1 from a driver of its own in tatsu_ota, and opens with S1. S2 opens first (P1E falls at least 2 ns before P1), which fixes the charge on the top plates, so the charge that S1 then injects cannot reach them. In hold S3 connects each bottom plate to its output. The OTA convention is OUTP - OUTN = A (INP - INN). Every bench reads the held sample 10 ns before CLK rises. The IP's top level tatsu holds the analog top level tatsu_analog and the self-test sequencer tatsu_selftest, whose HOLD output keeps the clock generator in hold (see Self-test mode).
 
 ## Ports
 
@@ -54,9 +54,9 @@ The leaf cells are xschem schematics in cells/, netlisted by the build. The top 
 | tatsu_bootdrv | differential bootstrapped inverter, one per boosted phase: two cross-coupled halves with 0.70 pF boost capacitors, precharged from RAIL by switches gated by the other half's output, and cascoded pull-downs |
 | tatsu_boostrail | RAIL fed by a 60 uA mirror of IBIAS, clamped by two stacked nfet_01v8_lvt devices with both gates on the top drain and decoupled by 8.2 pF |
 | tatsu_core | S1 to S4 (nfet_01v8_lvt), three tatsu_bootdrv, a dummy gate load on each driver's unused output and pads that give the three boosted gates equal loads, two 1 pF hold capacitors of four 250 fF units each. Drawn in layout/tatsu_core.tcl, and simulated from its extracted layout |
-| tatsu_ota | two-stage Miller OTA, nfet_01v8_lvt input pair of 121 um2 per device in weak inversion, 10 pF Miller capacitors with nulling resistors, 4 pF on each output, a first-stage common-mode amplifier whose reference is CMC, neutralising capacitors against the track-phase kick |
-| tatsu_cmfb | switched-capacitor CMFB, 0.2 pF sense and 0.4 pF refresh capacitors, refreshed in track and placed across the sense capacitors in hold |
-| tatsu_bias | IBIAS mirrors, VX from a replica of the input pair, VOCM as a resistor divider of an nfet_01v8_lvt diode near its zero temperature coefficient, VCMB from a replica |
+| tatsu_ota | two-stage Miller OTA, nfet_01v8_lvt input pair of 121 um2 per device in weak inversion, split first-stage loads (a fixed pfet_01v8_lvt part of 240/8 um on a bias of its own with three quarters of the current, and a controlled part of 16/1.8 um on VCTL), a first-stage common-mode amplifier whose reference is CMC, with a detector that turns the fixed loads off if VCTL reaches the supply, 10 pF Miller capacitors with 1.2 kohm nulling resistors, 7.2 pF on each output, neutralising capacitors, and the first-stage reset switch S5 (4/0.15 um) on GR from a tatsu_bootdrv of its own |
+| tatsu_cmfb | switched-capacitor CMFB, 0.3 pF sense and 0.6 pF refresh capacitors, refreshed in track and placed across the sense capacitors in hold |
+| tatsu_bias | IBIAS mirrors, VX from a replica of the input pair, VOCM as a resistor divider of an nfet_01v8_lvt diode near its zero temperature coefficient, VCMB from a replica of one finger of the OTA's second stage |
 | tatsu_selftest | droop self-test sequencer in SystemVerilog (rtl/tatsu_selftest.sv), synthesised by the kit's stock OpenROAD flow onto sky130_fd_sc_hd (79 cells, 960 transistors) |
 
 The design notes in doc/notes/ record each failure met on the way, with its cause and fix. The review of the plan, with the comparison of the first and the present driver, is kept in doc/design_review.rst, the IP's datasheet (ports, operating conditions, timing, every row over the corners, its curves and the model's use) in [doc/datasheet.md](doc/datasheet.md), and the runs at the crossed corners in doc/crossed_corners.md.
