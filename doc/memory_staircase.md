@@ -10,7 +10,7 @@ The staircase keeps every other effect of the sfdr record, including the memory 
 
 | Record | SFDR | Largest spur |
 |---|---|---|
-| sine | 74.15 dB | bin 29 |
-| staircase | 78.59 dB | bin 29 |
+| sine | 87.23 dB | bin 29 |
+| staircase | 93.30 dB | bin 29 |
 
-The staircase's SFDR less the sine's is 4.44 dB. G1E falls 5.91 ns after CLK in the five-cycle run and 5.92 ns at the end of the record.
+The staircase's SFDR less the sine's is 6.07 dB. G1E falls 5.91 ns after CLK in the five-cycle run and 5.91 ns at the end of the record.
