@@ -15,7 +15,7 @@ vinn inns 0 pwl(0 {vicm + 0.2} {5.05/fclk} {vicm + 0.2} {5.05/fclk + 10n} {vicm 
 * left to the error control
 .option reltol=1e-4
 .tran 1n {9.05/fclk} 0 10n
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(xdut.xota.x1) v(xdut.xota.x2) v(xdut.xcore.g1e)
 
 .control
 run
@@ -43,5 +43,15 @@ if abs(memory_minus_mv) > memory_mv
   let memory_mv = abs(memory_minus_mv)
 end
 print memory_plus_mv memory_minus_mv memory_mv
+
+* first-stage outputs at the sample of hold 6, after hold 5 at the opposite sign
+let dx = v(xdut.xota.x1) - v(xdut.xota.x2)
+let tfrom = 5.4*period
+let tsample = 1
+meas tran tsample when v(xdut.xcore.g1e)=0.6 fall=1 from=$&tfrom
+let x12_v = 1
+meas tran x12_v find dx at=$&tsample
+let x12_mv = abs(x12_v)*1000
+print x12_mv
 .endc
 .end

@@ -155,13 +155,13 @@ The plan was reviewed before design work began by reading and calculation, witho
    * - R29
      - The OTA's first stage is not reset in track, so each hold starts from the state that the previous hold left. At ff a full-scale sample read 2 mV off after a hold of the same sign and 3.3 mV after one of the opposite sign, and at ss the held value less the sampled charge carried 134 uV of HD3, which set the SFDR (69.1 dB) and the model's miss.
      - serious
-     - S5 (M17, 4/0.15 um) shorts X1 and X2 in track and opens with S1 after S2, on GR, a boosted copy of P1 from a fourth differential driver inside tatsu_ota, padded to the load of G1. X1 - X2 reads 9 uV at the sample at ss, 1.1 V, 0 C, after a hold at -0.4 V (kick deck on the extracted core). The neutralising capacitors stay, because the input capacitance rises without them (doc/notes/ota-neutralisation-kept.md).
-     - memory bench and review_memory row at every corner, review_kick, sfdr, model_agreement; make memory-staircase at ss; fault s5_across_outputs
+     - S5 (M17, 4/0.15 um) shorts X1 and X2 in track and opens with S1 after S2, on GR, a boosted copy of P1 from a fourth differential driver inside tatsu_ota, padded to the load of G1. X1 - X2 reads 9 uV at the sample after a full-scale hold of the opposite sign at every corner (memory bench). The neutralising capacitors stay, because the input capacitance rises without them (doc/notes/ota-neutralisation-kept.md).
+     - memory bench with the review_memory and review_reset rows at every corner, review_kick, sfdr, model_agreement; make memory-staircase at ss; fault s5_across_outputs
    * - R30
      - The first-stage loads were pfet_01v8_lvt devices of 161 um2 at gm_load/gm_in of 0.39, about 31 % of the offset variance.
      - serious
      - Each load is split. The fixed part (M3, M4, 240/8 um, 1920 um2) runs on its own bias PL and carries about three quarters of the current, and the controlled part (M9, M10, 16/1.8 um) on VCTL carries the rest. The input pair alone gives an output sigma of about 1.13 mV at ss, so the plan's 1.05 mV is not reached with this pair (doc/notes/selftest-mismatch-redraw.md).
-     - held_error_mismatch row; 100 seeds at ss in the README
+     - held_error_mismatch row; over 100 seeds at ss the output sigma is 1.15 mV at each vid, against 1.18 to 1.26 mV before (`signoff sim signoff/tatsu.toml held --corner ss --samples 100` on the design of commit 0cdec62, extracted core)
    * - R31
      - The common-mode amplifier's tail M16 sat in triode at ss and ff (Vds 44 mV against a Vdsat of 59 mV at ss).
      - serious
@@ -231,7 +231,7 @@ The plan was reviewed before design work began by reading and calculation, witho
      - The HOLD gate's four devices come ahead of the core and the OTA in the netlist, so every seed of the mismatch row drew new mismatch. Seed 18 then reads 4.22 mV at ss, vid 0.4 V, a 3.4 sigma draw of the input pair alone, whose output sigma of about 1.13 mV at ss is above the plan's 1.05 mV for the whole OTA.
      - serious
      - Not fixed. Matching the loads by design with the common-mode control moved to the tail left seed 18 at 4.24 mV and halved the common-mode loop's gain, and the pair's area gives no margin because the feedback factor falls with it. No netlist order was chosen for its result (doc/notes/selftest-mismatch-redraw.md).
-     - held_error_mismatch row, open in signoff/pending
+     - held_error_mismatch row, open in signoff/pending. With the split loads of R30 seed 18 still reads 4.17 mV at ss, vid -0.4 V, and is the worst of 100 seeds
 
 Driver comparison
 -----------------

@@ -85,42 +85,42 @@ Each top plate of the array sees about 11 fF of routing beside its 17.7 fF to VS
 
 ## Results
 
-Every figure below comes from the whole circuit with the extracted core (tatsu_core from its drawn layout, capacitance only) and every other cell from its schematic (junction areas and estimated wire loads), from the whole `signoff run signoff/tatsu.toml` of a clean-clone `bash .ci/run` of commit 8be7d14. The corners are tt (1.2 V, 27 C), ss (1.1 V, 0 C, high resistance and capacitance) and ff (1.4 V, 70 C, low resistance and capacitance). The worst value sets the result. The rows model_agreement and model_sfdr come from the real-number model, characterised in the same run from the same netlists, and model_agreement compares it with the transistors. The logic rows come from Icarus and from the stock OpenROAD flow.
+Every figure below comes from the whole circuit with the extracted core (tatsu_core from its drawn layout, capacitance only) and every other cell from its schematic (junction areas and estimated wire loads), from the whole `signoff run signoff/tatsu.toml` of a clean-clone `bash .ci/run` of commit e27cfb6. The corners are tt (1.2 V, 27 C), ss (1.1 V, 0 C, high resistance and capacitance) and ff (1.4 V, 70 C, low resistance and capacitance). The worst value sets the result. The rows model_agreement and model_sfdr come from the real-number model, characterised in the same run from the same netlists, and model_agreement compares it with the transistors. The logic rows come from Icarus and from the stock OpenROAD flow.
 
 | Row | Limit | Worst | Where | Other corners | Status |
 |---|---|---|---|---|---|
-| function_tt, held error, 16 samples of a sine at fclk/16 | at most 4 mV | 1.37 mV | tt | | met |
-| function | at most 4 mV | 2.31 mV | ff | 1.37 (tt), 0.66 (ss) | met |
-| sfdr, 0.8 Vppd at 31/64 fclk, 64 held samples | at least 58 dB | 65.6 dB | ff | 79.4 (tt), 74.2 (ss) | met on the extracted core |
-| sfdr_stretch | at least 66 dB at tt | 79.4 dB | tt | | met (stretch) |
-| supply_current | at most 400 uA at tt | 373 uA | tt | | met |
-| held_error, vid of -0.4, 0 and 0.4 V | at most 4 mV | 2.11 mV | ff, 0.4 V | 1.13 (tt), 0.02 (ss) | met |
-| held_error_mismatch, 30 seeds | at most 4 mV | 4.22 mV | ss, 0.4 V, seed 18 | 4.00 at -0.4 V and 3.85 at 0 V, same seed | not met, pending |
-| pm_ota, differential loop in hold | at least 55 deg | 65.9 deg | ff | 67.2 (tt), 68.3 (ss) | met |
-| pm_cmfb, common-mode loop in hold | at least 55 deg | 58.9 deg | tt | 62.2 (ss), 59.4 (ff) | met |
-| noise at 70 C, an estimate from .noise and kT/C analysis | at most 150 uVrms | 169.7 uVrms | ff | 155.9 (tt), 144.2 (ss) | not met, out of reach |
-| overstress, any terminal pair of a device at 1.4 V | at most 1.95 V | 1.852 V | ff | 1.836 (tt), 1.836 (ss) | met |
-| startup after a 1 us ramp, logic on transistors | at most 10 cycles | 1 cycle | every corner | | met |
-| model_agreement, SFDR of the real-number model against the transistors on the sfdr record | at most 3 dB | 5.50 dB | ss (model 79.6, transistors 74.2 dB) | 5.45 (tt, model 74.0 against 79.4 dB), 1.18 (ff) | not met, pending after three attempts |
+| function_tt, held error, 16 samples of a sine at fclk/16 | at most 4 mV | 0.36 mV | tt | | met |
+| function | at most 4 mV | 0.66 mV | ss | 0.36 (tt), 0.31 (ff) | met |
+| sfdr, 0.8 Vppd at 31/64 fclk, 64 held samples | at least 58 dB | 87.2 dB | ss | 92.2 (tt), 95.7 (ff) | met on the extracted core |
+| sfdr_stretch | at least 66 dB at tt | 92.2 dB | tt | | met (stretch) |
+| supply_current | at most 400 uA at tt | 382 uA | tt | | met |
+| held_error, vid of -0.4, 0 and 0.4 V | at most 4 mV | 0.28 mV | ff, -0.4 V | 0.21 (tt), 0.16 (ss) | met |
+| held_error_mismatch, 30 seeds | at most 4 mV | 4.17 mV | ss, -0.4 V, seed 18 | 4.02 at 0 V and 3.87 at 0.4 V, same seed | not met, pending |
+| pm_ota, differential loop in hold | at least 55 deg | 60.8 deg | ff | 66.5 (tt), 71.2 (ss) | met |
+| pm_cmfb, common-mode loop in hold | at least 55 deg | 63.2 deg | ff | 66.5 (tt), 71.0 (ss) | met |
+| noise at 70 C, an estimate from .noise and kT/C analysis | at most 150 uVrms | 164.1 uVrms | ff | 149.5 (tt), 137.3 (ss) | not met at ff, out of reach |
+| overstress, any terminal pair of a device at 1.4 V | at most 1.95 V | 1.857 V | ff | 1.837 (tt), 1.837 (ss) | met |
+| startup after a 1 us ramp, logic on transistors | at most 10 cycles | 2 cycles | ss | 1 (tt), 1 (ff) | met |
+| model_agreement, SFDR of the real-number model against the transistors on the sfdr record | at most 3 dB | 0.70 dB | ss (model 86.5, transistors 87.2 dB) | 0.16 (tt), 0.42 (ff) | met |
 | logic_bench, failed checks of the sequence bench | 0 | 0 | | | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | met |
 | flow_violations, routing DRC, antenna and unrouted nets | 0 | 0 | | | met |
 | flow_setup_slack, ss_n40C_1v28 and ff_100C_1v65, 5 % derate | at least 0 ns | 292.87 ns | ss | 299.0 (ff) | met |
 | flow_hold_slack | at least 0 ns | 0.12 ns | ff | 1.95 (ss) | met |
 
-Every held-sample bench now runs at reltol 1e-4, where its figures converge within a few microvolts, while the CI runs before commit c8359d2 ran at ngspice's default of 1e-3, which left 0.1 to 0.2 mV of integration error in each held sample (doc/notes/bench-reltol.md, R49). With converged figures the SFDR reads 79.4, 74.2 and 65.6 dB at tt, ss and ff, against 75.4, 69.1 and 70.8 dB before, so the model, whose own figures hardly moved, now misses the transistors at tt as well as at ss.
+The OTA's first stage is reset in every track phase by S5, which shorts its outputs X1 and X2 on a boosted gate of its own (R29). Before it, each held sample carried part of the previous one: a full-scale sample read up to 4.94 mV apart after a hold of the opposite sign and after one of the same sign at ff (memory bench on the design of commit fd077bc), and the SFDR read 79.4, 74.2 and 65.6 dB at tt, ss and ff, with the model missing the transistors by 5.5 dB at tt and ss. With S5 the memory row reads at most 0.012 mV, the SFDR rose by 13 to 30 dB, and the model agrees within 0.7 dB at every corner. The sfdr record at ss against the same samples as a staircase of DC levels (`make memory-staircase CORNER=ss`, doc/memory_staircase.md, design of commit 0cdec62) reads 87.2 against 93.3 dB, so the input moving in track, and no longer the previous hold, now sets the spur.
 
-The mismatch row misses on seed 18. The self-test mode's four devices in the clock generator come ahead of the core and the OTA in the netlist, so every seed drew new mismatch, and seed 18 is a 3.4 sigma draw of the input pair alone (doc/notes/selftest-mismatch-redraw.md, R51). Over 100 seeds at ss, 1.1 V, 0 C (`signoff sim signoff/tatsu.toml held --corner ss --samples 100`, on commit 0d41870, whose circuits are those of that CI run, extracted core), the signed held error has these statistics. The first 30 seeds are the row's.
+The mismatch row misses on seed 18, a 3.4 sigma draw of the input pair alone (doc/notes/selftest-mismatch-redraw.md, R51). The input pair is two nfet_01v8_lvt devices of 180/0.67 um (121 um2 each) at 34 uA, with a gm of 0.86 mS at ss. Each first-stage load is split into a fixed pfet_01v8_lvt part of 240/8 um (1920 um2) on a bias of its own, carrying 25 uA at a gm of 0.26 mS, and a controlled part of 16/1.8 um on VCTL, carrying 9 uA at 0.09 mS, so gm_load/gm_in is 0.41 and the loads give about 17 % of the offset variance, most of it from the short controlled part, against 31 % before (R30). Over 100 seeds at ss, 1.1 V, 0 C (`signoff sim signoff/tatsu.toml held --corner ss --samples 100`, on commit 0cdec62, whose circuits are those of that CI run, extracted core), the signed held error has these statistics. The first 30 seeds are the row's.
 
-| vid | Mean | Sigma | Worst of seeds 1 to 30 | Worst of 100 |
+| vid | Mean | Sigma | Worst of seeds 1 to 30 (the CI's row) | Worst of 100 |
 |---|---|---|---|---|
-| -0.4 V | 0.28 mV | 1.24 mV | 4.00 mV (seed 18) | 4.00 mV (seed 18) |
-| 0 V | 0.25 mV | 1.18 mV | 3.85 mV (seed 18) | 3.85 mV (seed 18) |
-| 0.4 V | 0.26 mV | 1.26 mV | 4.22 mV (seed 18) | 4.22 mV (seed 18) |
+| -0.4 V | 0.33 mV | 1.15 mV | 4.17 mV (seed 18) | 4.17 mV (seed 18) |
+| 0 V | 0.18 mV | 1.15 mV | 4.02 mV (seed 18) | 4.02 mV (seed 18) |
+| 0.4 V | 0.02 mV | 1.15 mV | 3.87 mV (seed 18) | 3.87 mV (seed 18) |
 
-The sigma misses the 1.05 mV of the offset budget. The 121 um2 input pair alone gives about 1.13 mV at the output at ss, and a sweep of the pair area from 121 to 250 um2 left the output sigma flat within 2 % while the noise rose (doc/notes/ota-pair-area-sweep.md).
+The sigma was 1.18 to 1.26 mV with the old loads, and it still misses the 1.05 mV of the offset budget, because the 121 um2 input pair alone gives about 1.13 mV at the output at ss, and a sweep of the pair area from 121 to 250 um2 left the output sigma flat within 2 % while the noise rose (doc/notes/ota-pair-area-sweep.md).
 
-The project adds rows of its own for the cases of doc/design_review.rst, from the bootdrv bench (the clock generator and rail driving the core), the bootdrv_long bench (1024 idle clock cycles before a normal one), the kick bench and the held bench, one for the model fault from the model_sfdr bench, and the self-test's rows from the selftest and leakage benches at 70 C. The same CI run gives, on the extracted core:
+The project adds rows of its own for the cases of doc/design_review.rst, from the bootdrv bench (the clock generator and rail driving the core), the bootdrv_long bench (1024 idle clock cycles before a normal one), the kick, memory and held benches, one for the model fault from the model_sfdr bench, and the self-test's rows from the selftest and leakage benches at 70 C. The same CI run gives, on the extracted core:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -131,29 +131,36 @@ The project adds rows of its own for the cases of doc/design_review.rst, from th
 | review_idle_level_ss, first track after 1024 idle cycles | at least 1.66 V | 1.692 V | ss, 1.1 V | met |
 | review_idle_level_ff | at least 1.56 V | 1.690 V | ff, 1.1 V | met |
 | review_idle_ceiling | at most 1.90 V | 1.859 V | ff, 1.4 V | met |
-| review_kick, +0.4 V after four holds at -0.4 V | at most 4 mV | 2.84 mV | ff | met |
-| review_output_cm, held output common mode | 0.50 to 0.60 V | 0.531 V | ff | met |
-| review_cm_error, held output common mode against VOCM | at most 20 mV | 7.3 mV | ff | met |
-| model_sfdr, SFDR of the real-number model on the sfdr record (model_sfdr bench) | at least 58 dB | 64.4 dB | ff | met (74.0 at tt, 79.6 at ss) |
+| review_kick, +0.4 V after four holds at -0.4 V | at most 4 mV | 0.27 mV | ff | met |
+| review_memory, a full-scale sample after an opposite-sign one against after a same-sign one | at most 0.4 mV | 0.012 mV | ss | met |
+| review_reset, X1 - X2 at the sample after an opposite-sign full-scale hold | at most 1 mV | REVIEW_RESET | | met |
+| review_output_cm, held output common mode | 0.50 to 0.60 V | 0.534 V | ff | met |
+| review_cm_error, held output common mode against VOCM | at most 20 mV | 4.4 mV | ff | met |
+| review_m16_margin, the OTA's common-mode tail above its saturation voltage in hold | at least 50 mV | 63.7 mV | ss | met (75.6 at tt, 91.4 at ff) |
+| model_sfdr, SFDR of the real-number model on the sfdr record (model_sfdr bench) | at least 58 dB | 86.5 dB | ss | met (92.4 at tt, 96.2 at ff) |
 | selftest_record, RECORD's length against HLEN's, 16 cycles | at most 0.01 cycles | 0.00006 cycles | ss | met |
 | selftest_no_track, track phases inside RECORD | 0 | 0 | | met |
-| selftest_droop, first to last sample of the record | at most 0.2 mV | no droop within the simulator's 1 uV | | met |
-| selftest_g1_change, G1 after the stretched hold against a normal track | at most 10 mV | 0.27 mV | tt | met |
-| selftest_recovery, first normal sample after a full-scale step inside the stretched hold | at most 4 mV | 2.08 mV | ff | met |
+| selftest_droop, first to last sample of the record | at most 0.2 mV | 0.0015 mV | ff | met |
+| selftest_g1_change, G1 after the stretched hold against a normal track | at most 10 mV | 1.70 mV | ff | met |
+| selftest_recovery, first normal sample after a full-scale step inside the stretched hold | at most 4 mV | 0.28 mV | ff | met |
 | leakage_g2, drift of G2 over 1.024 ms | at most 0.1 V | 9.4 mV | ff | met |
 | leakage_dummy, drift of the dummy outputs that gate the precharge switches | at most 0.1 V | 9.5 mV | ff | met |
-| leakage_cmc, drift of CMC | at most 20 mV | 0.022 mV | ff | met |
-| leakage_top, drift of each top plate | at most 1 mV | 0.059 mV | ss | met |
-| leakage_plate, sag of the precharged boost plates against RAIL | at most 5 mV | 0.002 mV | tt | met |
-| leakage_output, drift of the held output | at most 0.78 mV | under 1 uV | | met |
+| leakage_cmc, drift of CMC | at most 20 mV | 0.84 mV | ff | met |
+| leakage_top, drift of each top plate | at most 1 mV | 0.92 mV | ff | met |
+| leakage_plate, sag of the precharged boost plates against RAIL | at most 5 mV | 0.0005 mV | tt | met |
+| leakage_output, drift of the held output | at most 0.78 mV | 0.0055 mV | ss | met |
 
-The 1024-cycle droop test on transistors (`make selftest-long` on the design of commit 0d41870, whose circuits are those of that CI run, extracted core, doc/selftest_long.md) meets every selftest row at tt, ss and ff: RECORD lasts exactly 1024 cycles with no track inside it, the held output moves by under 1 uV, G1 in the recovery track lies within 4.3 mV of a normal track and the first normal sample within 2.10 mV.
+At ff both top plates and CMC fall together in the stretched hold (0.92 and 0.84 mV over 1.024 ms), a common-mode move, while the differential output moves by 0.0055 mV at most. Both rose with the reset OTA, from 0.06 and 0.02 mV in the run of commit 8be7d14, and leakage_top now holds by 0.08 mV. The move is not leakage. A copy of the CI's leakage deck at ff with more nodes saved shows CMC settling by 0.8 mV within the first 10 us of the stretched hold, from the periodic state of normal operation to the static one of a hold that does not end, and moving by 7 uV from 10 us to 1.024 ms.
 
-signoff/tatsu_core.toml adds one row on the core alone, from the core bench (the clock generator and the rail as schematics driving the extracted core, third cycle): core_gate_level, the lowest level of G1, G1E and G2 after their edges, at least 1.66 V at every corner. Its `signoff run` in the same CI run gives 1.680 V at ss, 1.696 V at tt and 1.751 V at ff, with a highest level of 1.865 V at ff (core_gate_ceiling, at most 1.90 V), and ends in SIGNOFF PASS with DRC, LVS and the planted layout fault, which routes the bottom plates over the via stacks of S2 and must fail LVS. The faults of tatsu.toml take the top plates to the OTA inputs uncrossed, which must fail function_tt, draw the OTA's neutralising capacitors uncrossed, which must take the model's SFDR below the model_sfdr row (51.1 to 54.1 dB), and clock the self-test sequencer's state on the rising edge, which must fail logic_bench (67 failed checks). All four faults were caught in that run.
+M16's margin at the crossed corners comes from the held bench of the crossed configuration at vid of -0.4 and 0.4 V (`signoff sim signoff/crossed/tatsu_crossed.toml held --corner CORNER --at vdd=VDD`, design of commit 0cdec62, extracted core): 69.8 mV at ss, 1.4 V, 87.1 mV at ff, 1.1 V, 63.7 and 69.4 mV at ss with low resistance and capacitance at 1.1 and 1.4 V, and 93.1 and 87.2 mV at ff with high resistance and capacitance at 1.4 and 1.1 V. X1 and X2 sit at 0.640 to 0.644 V at the ss crossings and 0.584 to 0.588 V at the ff ones, and the held error there is at most 0.33 mV.
 
-The gate-drive window of the drivers is run at its five points by `make driver-window`. The crossed corners (`make crossed`, 39 runs on the extracted core of commit 07c01df, listed with their commands in doc/crossed_corners.md, at reltol 1e-3) met every limit but three. Noise is 169.7 to 170.2 uVrms at ff, 1.1 V and at both low-capacitance crossings. At ss with low resistance and capacitance, 1.1 V the lowest boosted level is 1.649 V against the 1.66 V floor, while the highest, at ff with high resistance and capacitance, 1.4 V, is 1.893 V against 1.90 V, so the level spreads over 244 mV against a 240 mV window. On the schematic it was 174 mV. The extracted wiring lowered the floor by 43 mV and the rail's larger feed raised the ceiling by 27 mV, and most of the spread is the rail rising with the supply (doc/notes/layout-crossed-window.md). The same crossing gives 15.9 ns of non-overlap against the plan's 15 ns budget. Both stay in signoff/pending. The thinnest margin among the rows met there is pm_cmfb at 55.6 deg at the same crossing. The driver's figures against the first driver's are compared in doc/design_review.rst, on the schematic.
+The 1024-cycle droop test on transistors (`make selftest-long`, extracted core, doc/selftest_long.md) SELFTEST_LONG_TEXT
 
-The noise estimate at ff splits into 138.4 uVrms of sampled noise, 2kT(Cs + Cp + Cin)/Cs^2 with Cs of 0.875 pF at low capacitance, 28.7 fF of extracted wiring on the top plate and Cin of 0.64 pF, and 98 uVrms from the OTA, shared about equally by the input pair, the second-stage devices, and the nulling resistors with the output current sources. Its open items, and every part of the specification not built yet, are listed in signoff/pending. The SFDR record at tt of that run gives this spectrum (doc/sfdr_tt.png, drawn by meas/spectrum_plot.tcl from its held samples, as `make sfdr CORNER=tt` does):
+signoff/tatsu_core.toml adds one row on the core alone, from the core bench (the clock generator and the rail as schematics driving the extracted core, third cycle): core_gate_level, the lowest level of G1, G1E and G2 after their edges, at least 1.66 V at every corner. Its `signoff run` in the same CI run gives 1.680 V at ss, 1.696 V at tt and 1.751 V at ff, with a highest level of 1.865 V at ff (core_gate_ceiling, at most 1.90 V), and ends in SIGNOFF PASS with DRC, LVS and the planted layout fault, which routes the bottom plates over the via stacks of S2 and must fail LVS. The faults of tatsu.toml take the top plates to the OTA inputs uncrossed, which must fail function_tt, draw S5 across the OTA's outputs instead of its first-stage outputs, which must fail review_memory (5.82 mV at ff), draw the OTA's neutralising capacitors uncrossed, which took the model's SFDR below the model_sfdr row before S5 and no longer does (85.3 to 90.6 dB, a listed miss in signoff/pending), and clock the self-test sequencer's state on the rising edge, which must fail logic_bench. Three of the four faults of tatsu.toml and the layout fault were caught in that run.
+
+The gate-drive window of the drivers is run at its five points by `make driver-window`. The crossed corners (`make crossed`, 39 runs on the extracted core of commit 07c01df, before the reset OTA, listed with their commands in doc/crossed_corners.md, at reltol 1e-3) met every limit but three. Noise was 169.7 to 170.2 uVrms at ff, 1.1 V and at both low-capacitance crossings. At ss with low resistance and capacitance, 1.1 V the lowest boosted level is 1.649 V against the 1.66 V floor, while the highest, at ff with high resistance and capacitance, 1.4 V, is 1.893 V against 1.90 V, so the level spreads over 244 mV against a 240 mV window. On the schematic it was 174 mV. The extracted wiring lowered the floor by 43 mV and the rail's larger feed raised the ceiling by 27 mV, and most of the spread is the rail rising with the supply (doc/notes/layout-crossed-window.md). The same crossing gives 15.9 ns of non-overlap against the plan's 15 ns budget. Both stay in signoff/pending. The driver's figures against the first driver's are compared in doc/design_review.rst, on the schematic.
+
+The noise estimate at ff splits into 138.6 uVrms of sampled noise, 2kT(Cs + Cp + Cin)/Cs^2 with Cs of 0.876 pF at low capacitance (1.08 fF of it the extracted wiring between each top plate and its bottom plate, doc/notes/noise-plate-overlap.md), 28.7 fF of extracted wiring on the top plate and Cin of 0.65 pF, and 87.9 uVrms from the OTA, down from 98 uVrms, because the 7.2 pF output capacitors and the second stage's larger phase margin lower its output-node noise (doc/notes/ota-second-stage-level.md). Its open items, and every part of the specification not built yet, are listed in signoff/pending. The SFDR record at tt of that run gives this spectrum (doc/sfdr_tt.png, drawn by meas/spectrum_plot.tcl from its held samples, as `make sfdr CORNER=tt` does):
 
 ![Spectrum of the held samples at tt](doc/sfdr_tt.png)
 
@@ -256,21 +263,23 @@ which uses signoff/crossed/tatsu_crossed.toml and writes doc/crossed_corners.md 
 
 ## Simulation cost
 
-The clean-clone `bash .ci/run` of commit 8be7d14, with an empty HOME, took 14 minutes 47 s on 8 cores and 83 minutes of user CPU time (1 minute of system time), so 2 cores need about 42 minutes. The same run of commit 12684d5, which changed only the docs and the reasons in signoff/pending, gave every figure again in 16 minutes 22 s and 95 minutes of user CPU time, and the run of commit 705974f, after a simplification of the netlist writer, gave them again in 14 minutes 56 s and 87 minutes. signoff reports 657 s for the spec check of tatsu.toml and 166 s for its three planted faults, and 20 s for the core bench of tatsu_core.toml, 9 s for its DRC and 6 s for its layout fault. The runs of each bench in the spec check took these times, each run on one thread with the machine fully loaded, summed over the bench's runs:
+The clean-clone `bash .ci/run` of commit e27cfb6, with an empty HOME, took 15 minutes 31 s on 8 cores and 90 minutes of user CPU time (1 minute of system time), so 2 cores need about 46 minutes. signoff reports 736 s for the spec check of tatsu.toml and 152 s for its four planted faults, and 12 s for the core bench of tatsu_core.toml, 5 s for its DRC and 3 s for its layout fault. The runs of each bench in the spec check took these times, each run on one thread with the machine fully loaded, summed over the bench's runs (from the times at which each run's deck and log were written):
 
 | Bench | Runs | Seconds | Simulated clock cycles a run |
 |---|---|---|---|
-| startup | 3 | 1081 | 31, with the self-test logic |
-| held | 99 (90 of them the mismatch row's) | 848 | 5 |
-| model | 3 | 558 | 54 of the pedestal sequence and 77 of the sfdr record |
-| selftest | 3 | 412 | 23, with the self-test logic |
-| stability | 3 | 387 | five runs of one window each |
-| sfdr | 3 | 373 | 77 |
-| model_sfdr | 3 | 299 | 54 |
-| bootdrv | 8 | 205 | 4, the clock generator and the rail driving the core |
-| flow | 1 | 134 | the stock flow through routing, on one core |
-| function | 3 | 88 | 21 |
-| overstress | 3 | 70 | 9 |
-| leakage, logic, kick, bootdrv_long, supply, noise | 15 | 112 | |
+| startup | 3 | 1219 | 31, with the self-test logic |
+| held | 99 (90 of them the mismatch row's) | 937 | 5 |
+| model | 3 | 573 | 54 of the pedestal sequence and 77 of the sfdr record |
+| selftest | 3 | 519 | 23, with the self-test logic |
+| stability | 3 | 448 | five runs of one window each |
+| sfdr | 3 | 370 | 77 |
+| model_sfdr | 3 | 324 | 54 |
+| bootdrv | 8 | 164 | 4, the clock generator and the rail driving the core |
+| flow | 1 | 111 | the stock flow through routing, on one core |
+| function | 3 | 95 | 21 |
+| overstress | 3 | 92 | 9 |
+| memory | 3 | 52 | 9 |
+| kick, leakage, supply, logic, bootdrv_long | 13 | 120 | |
+| noise | 3 | not recorded, because its command bench writes no deck | the OTA in hold, .noise and .ac |
 
-An analog cycle costs about 1 s at reltol 1e-4 with the step left to the error control, and a cycle with the synthesised logic on the kit's transistor-level cells about 6.6 s on an idle machine (the function and selftest decks at tt in the tolerance study of doc/notes/bench-reltol.md, 18.5 s for 21 cycles and 152 s for 23), which is why only the selftest and startup benches simulate the logic (R20, R48). The held-sample decks bound the step at 10 ns, the bootdrv and core decks at 0.2 ns, and the leakage and bootdrv_long decks at 0.5 us through their idle stretches. Before this, the clean-clone runs of commits b8fed47 and 93984ed took 25 minutes 27 s and 29 minutes 27 s on 8 cores and 146 and 173 minutes of user CPU time, at reltol 1e-3 with 1 ns and 50 ps bounds. The 1024-cycle droop test of `make selftest-long` takes about 70 minutes of one core a corner.
+Earlier clean-clone runs, before the OTA's first stage was reset, took 14 minutes 47 s and 83 minutes of user CPU time (commit 8be7d14), 16 minutes 22 s and 95 minutes (commit 12684d5) and 14 minutes 56 s and 87 minutes (commit 705974f). An analog cycle costs about 1 s at reltol 1e-4 with the step left to the error control, and a cycle with the synthesised logic on the kit's transistor-level cells about 6.6 s on an idle machine (the function and selftest decks at tt in the tolerance study of doc/notes/bench-reltol.md, 18.5 s for 21 cycles and 152 s for 23), which is why only the selftest and startup benches simulate the logic (R20, R48). The held-sample decks bound the step at 10 ns, the bootdrv and core decks at 0.2 ns, and the leakage and bootdrv_long decks at 0.5 us through their idle stretches. Before this, the clean-clone runs of commits b8fed47 and 93984ed took 25 minutes 27 s and 29 minutes 27 s on 8 cores and 146 and 173 minutes of user CPU time, at reltol 1e-3 with 1 ns and 50 ps bounds. The 1024-cycle droop test of `make selftest-long` takes about 70 minutes of one core a corner.

@@ -35,7 +35,7 @@ In track (CLK high) the outputs are shorted together at the output common mode. 
 
 ## Timing
 
-The clock generator derives the phases from CLK. All times are at the switch gates, after the drivers, from the bootdrv bench of the clean-clone CI run of commit 8be7d14 (`signoff run signoff/tatsu.toml`, extracted core, reltol 1e-4 with a 0.2 ns step bound).
+The clock generator derives the phases from CLK. All times are at the switch gates, after the drivers, from the bootdrv bench of the clean-clone CI run of commit e27cfb6 (`signoff run signoff/tatsu.toml`, extracted core, reltol 1e-4 with a 0.2 ns step bound).
 
 | Quantity | Budget | tt, 1.2 V, 27 C | ss, 1.1 V, 0 C | ff, 1.4 V, 70 C |
 |---|---|---|---|---|
@@ -53,28 +53,28 @@ The non-overlap at ss is 3.6 ns over the plan's budget, because the drawn wiring
 
 ## Supply current
 
-The whole circuit draws 373 uA at tt, 1.2 V, 27 C with a full-scale tone (supply bench of the same CI run). The clock generator, the three drivers and their rail take 78 uA of it in the bootdrv bench at tt, of which the rail's shunt clamp and its reference take 70 uA, so the OTA, the CMFB and the bias take about 295 uA.
+The whole circuit draws 382 uA at tt, 1.2 V, 27 C with a full-scale tone (supply bench of the same CI run). The clock generator, the three drivers of the core and their rail take 78 uA of it in the bootdrv bench at tt, of which the rail's shunt clamp and its reference take 70 uA, so the OTA with its reset driver, the CMFB and the bias take about 304 uA.
 
 ## Performance
 
 <!-- performance table, written by meas/datasheet_rows.tcl -->
-The figures come from the clean-clone CI run of commit 8be7d14 (`signoff run signoff/tatsu.toml` inside `bash .ci/run`), from the whole circuit with the extracted core and the other cells as schematics, or from the real-number model characterised there where the source says so. Min and max are taken over every corner and every point of the row (supply, input or seed), and typ is the worst figure at tt. A row whose figure is not met is marked so and listed in signoff/pending.
+The figures come from the clean-clone CI run of commit e27cfb6 (`signoff run signoff/tatsu.toml` inside `bash .ci/run`), from the whole circuit with the extracted core and the other cells as schematics, or from the real-number model characterised there where the source says so. Min and max are taken over every corner and every point of the row (supply, input or seed), and typ is the worst figure at tt. A row whose figure is not met is marked so and listed in signoff/pending.
 
 | Row | Limit | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| function_tt | at most 4 | 1.373 | 1.373 | 1.373 | mV | extracted core |
-| function | at most 4 | 0.6602 | 1.373 | 2.309 | mV | extracted core |
-| sfdr | at least 58 | 65.62 | 79.41 | 79.41 | dB | extracted core |
-| sfdr_stretch | at least 66 | 79.41 | 79.41 | 79.41 | dB | extracted core, stretch goal |
-| supply_current | at most 400 | 372.5 | 372.5 | 372.5 | uA | extracted core |
-| held_error | at most 4 | 0.003353 | 1.129 | 2.109 | mV | extracted core |
-| held_error_mismatch | at most 4 | 0.0023 |  | 4.215 | mV | extracted core, not met |
-| pm_ota | at least 55 | 65.91 | 67.21 | 68.35 | deg | extracted core |
-| pm_cmfb | at least 55 | 58.9 | 58.9 | 62.22 | deg | extracted core |
-| noise | at most 150 | 144.2 | 155.9 | 169.7 | uVrms | extracted core, estimate from .noise and kT/C, not met |
-| overstress | at most 1.95 | 1.836 | 1.836 | 1.852 | V | extracted core |
-| startup | at most 10 | 1 | 1 | 1 | cycles | extracted core, logic on transistors |
-| model_agreement | at most 3 | 1.184 | 5.45 | 5.496 | dB | model against the extracted core, not met |
+| function_tt | at most 4 | 0.3615 | 0.3615 | 0.3615 | mV | extracted core |
+| function | at most 4 | 0.3146 | 0.3615 | 0.6551 | mV | extracted core |
+| sfdr | at least 58 | 87.23 | 92.24 | 95.74 | dB | extracted core |
+| sfdr_stretch | at least 66 | 92.24 | 92.24 | 92.24 | dB | extracted core, stretch goal |
+| supply_current | at most 400 | 381.8 | 381.8 | 381.8 | uA | extracted core |
+| held_error | at most 4 | 0.003344 | 0.2097 | 0.2819 | mV | extracted core |
+| held_error_mismatch | at most 4 | 0.017 |  | 4.168 | mV | extracted core, not met |
+| pm_ota | at least 55 | 60.76 | 66.5 | 71.15 | deg | extracted core |
+| pm_cmfb | at least 55 | 63.2 | 66.48 | 70.97 | deg | extracted core |
+| noise | at most 150 | 137.3 | 149.5 | 164.1 | uVrms | extracted core, estimate from .noise and kT/C, not met |
+| overstress | at most 1.95 | 1.837 | 1.837 | 1.857 | V | extracted core |
+| startup | at most 10 | 1 | 1 | 2 | cycles | extracted core, logic on transistors |
+| model_agreement | at most 3 | 0.162 | 0.162 | 0.703 | dB | model against the extracted core |
 | logic_bench | at most 0 | 0 | 0 | 0 | count | RTL and gate-level netlist in Icarus |
 | logic_reset | at most 0 | 0 | 0 | 0 | count | RTL and gate-level netlist in Icarus |
 | flow_violations | at most 0 | 0 | 0 | 0 | count | routed block from the stock flow |
@@ -87,32 +87,34 @@ The figures come from the clean-clone CI run of commit 8be7d14 (`signoff run sig
 | review_idle_level_ss | at least 1.66 | 1.692 |  | 1.692 | V | extracted core |
 | review_idle_level_ff | at least 1.56 | 1.69 |  | 1.763 | V | extracted core |
 | review_idle_ceiling | at most 1.90 | 1.828 |  | 1.859 | V | extracted core |
-| review_kick | at most 4 | 0.3487 | 1.666 | 2.836 | mV | extracted core |
-| review_output_cm | at least 0.50, at most 0.60 | 0.5306 | 0.5439 | 0.5542 | V | extracted core |
-| review_cm_error | at most 20 | 0.2675 | 0.2759 | 7.324 | mV | extracted core |
-| model_sfdr | at least 58 | 64.44 | 73.96 | 79.65 | dB | model |
-| selftest_record | at most 0.01 | 1e-05 | 1.7e-05 | 5.7e-05 | cycles | extracted core, logic on transistors |
+| review_kick | at most 4 | 0.1498 | 0.202 | 0.2703 | mV | extracted core |
+| review_memory | at most 0.4 | 0.0002 | 0.0002 | 0.0118 | mV | extracted core |
+| review_output_cm | at least 0.50, at most 0.60 | 0.5335 | 0.5429 | 0.5556 | V | extracted core |
+| review_cm_error | at most 20 | 1.188 | 2.717 | 4.374 | mV | extracted core |
+| review_m16_margin | at least 50 | 63.65 | 75.58 | 92.46 | mV | extracted core |
+| model_sfdr | at least 58 | 86.52 | 92.4 | 96.16 | dB | model |
+| selftest_record | at most 0.01 | 1.1e-05 | 1.6e-05 | 5.7e-05 | cycles | extracted core, logic on transistors |
 | selftest_no_track | at most 0 | 0 | 0 | 0 | count | extracted core, logic on transistors |
-| selftest_droop | at most 0.2 | 0 | 0 | 0 | mV | extracted core, logic on transistors |
-| selftest_g1_change | at most 10 | 0.075 | 0.265 | 0.265 | mV | extracted core, logic on transistors |
-| selftest_recovery | at most 4 | 0.2795 | 1.237 | 2.078 | mV | extracted core, logic on transistors |
-| leakage_g2 | at most 0.1 | 0.003134 | 0.004568 | 0.009379 | V | extracted core |
-| leakage_dummy | at most 0.1 | 0.00332 | 0.004803 | 0.009494 | V | extracted core |
-| leakage_cmc | at most 20 | 0.016 | 0.0167 | 0.022 | mV | extracted core |
-| leakage_top | at most 1 | 0.0411 | 0.0411 | 0.0586 | mV | extracted core |
-| leakage_plate | at most 5 | 0.0006363 | 0.001912 | 0.001912 | mV | extracted core |
-| leakage_output | at most 0.78 | 0.0001 | 0.0001 | 0.0002 | mV | extracted core |
+| selftest_droop | at most 0.2 | 0.0001 | 0.0002 | 0.0015 | mV | extracted core, logic on transistors |
+| selftest_g1_change | at most 10 | 0.452 | 0.689 | 1.697 | mV | extracted core, logic on transistors |
+| selftest_recovery | at most 4 | 0.1918 | 0.2309 | 0.279 | mV | extracted core, logic on transistors |
+| leakage_g2 | at most 0.1 | 0.003163 | 0.004575 | 0.009422 | V | extracted core |
+| leakage_dummy | at most 0.1 | 0.00332 | 0.004775 | 0.009474 | V | extracted core |
+| leakage_cmc | at most 20 | 0.0028 | 0.0511 | 0.8357 | mV | extracted core |
+| leakage_top | at most 1 | 0.0709 | 0.1207 | 0.922 | mV | extracted core |
+| leakage_plate | at most 5 | 0.000308 | 0.0004586 | 0.0004586 | mV | extracted core |
+| leakage_output | at most 0.78 | 0.0041 | 0.0041 | 0.0055 | mV | extracted core |
 <!-- end of the performance table -->
 
 The rows model_sfdr, review_*, selftest_* and leakage_* are the project's own, and the others are the specification's. The review rows check the cases of doc/design_review.rst, and the self-test rows are described under Self-test mode below.
 
 ## Curves
 
-The spectrum of the sfdr bench's 64 held samples of a 0.8 Vppd tone at 31/64 fclk at tt has its largest spur at the third harmonic, aliased to bin 29, 79.4 dB below the fundamental (the sfdr bench's record in the clean-clone CI run of commit 8be7d14, extracted core, drawn by meas/spectrum_plot.tcl as `make sfdr CORNER=tt` does):
+The spectrum of the sfdr bench's 64 held samples of a 0.8 Vppd tone at 31/64 fclk at tt has its largest spur at the third harmonic, aliased to bin 29, 92.2 dB below the fundamental (the sfdr bench's record in the clean-clone CI run of commit e27cfb6, extracted core, drawn by meas/spectrum_plot.tcl as `make sfdr CORNER=tt` does):
 
 ![Spectrum of 64 held samples at tt](sfdr_tt.png)
 
-The held error against DC differential input reaches about 1.1 mV at tt and 2.1 mV at ff at 0.4 V, and stays within 0.08 mV at ss (held bench at 19 inputs per corner, `make held-error-plot` on commit e5ac1e0, extracted core). Its S shape lies in the pedestal, not in the OTA's gain, which falls by only 5 to 10 % out to 0.4 V of output:
+The held error against DC differential input is a straight line through zero, a gain error of -0.5 to -0.7 mV per volt of input: it reaches -0.23 mV at tt, -0.20 mV at ss and -0.31 mV at ff at 0.45 V, and the opposite sign at -0.45 V (held bench at 19 inputs per corner, `make held-error-plot` on commit e27cfb6, extracted core). Before the OTA's first stage was reset in track, the pedestal gave the curve an S shape of about 2 mV at ff.
 
 ![Held error against DC input](held_error.png)
 
@@ -148,16 +150,16 @@ HOLD and RECORD move only on falling edges. A new test needs TEST seen low at a 
 | HOLD and RECORD settle | 100 ns before the rising edge, the flow's constraint; 1.2 to 3.0 ns after CLK falls, on transistors at 70 C |
 | flow timing, ss_n40C_1v28 and ff_100C_1v65 with a 5 % derate | worst setup slack 292.87 ns, worst hold slack 0.12 ns |
 
-The droop of a good part is far below one LSB of the column ADC (0.78 mV over 0.8 Vppd). In the clean-clone CI run of commit 8be7d14 (extracted core, the logic's synthesised netlist on the kit's transistor-level cells, 70 C) the 16-cycle test reads no droop at any corner, because the held output stays within the simulator's 1 uV voltage tolerance, the first normal sample after the recovery track is within 2.08 mV of a full-scale step that came inside the stretched hold, and G1 in the recovery track lies within 0.27 mV of a normal track. The leakage bench of the same run holds tatsu_analog in a 1.024 ms stretched hold with the clock stopped and reads these drifts, worst over tt, ss and ff at 70 C:
+The droop of a good part is far below one LSB of the column ADC (0.78 mV over 0.8 Vppd). In the clean-clone CI run of commit e27cfb6 (extracted core, the logic's synthesised netlist on the kit's transistor-level cells, 70 C) the 16-cycle test reads a droop of at most 0.0015 mV over the record, the first normal sample after the recovery track is within 0.28 mV of a full-scale step that came inside the stretched hold, and G1 in the recovery track lies within 1.7 mV of a normal track. The leakage bench of the same run holds tatsu_analog in a 1.024 ms stretched hold with the clock stopped and reads these drifts, worst over tt, ss and ff at 70 C:
 
 | Node | Drift over 1.024 ms | Margin |
 |---|---|---|
 | G2, the boosted gate of S3 | 9.4 mV (ff) | 0.1 V |
 | dummy outputs of the G1 and G1E drivers, which gate the precharge switches | 9.5 mV (ff) | 0.1 V |
-| CMC, not refreshed | 0.022 mV (ff) | 20 mV |
-| each top plate | 0.059 mV (ss) | 1 mV |
-| precharged boost plates against RAIL | 0.002 mV (tt) | 5 mV |
-| held differential output | under 1 uV | 0.78 mV |
+| CMC, not refreshed | 0.84 mV (ff) | 20 mV |
+| each top plate, which follows the output common mode | 0.92 mV (ff) | 1 mV |
+| precharged boost plates against RAIL | 0.0005 mV (tt) | 5 mV |
+| held differential output | 0.0055 mV (ss) | 0.78 mV |
 
 The whole 1024-cycle test on transistors (`make selftest-long` on the design of commit 0d41870, whose circuits are those of that CI run, doc/selftest_long.md) gives a record of exactly 1024 cycles with no track phase inside it at tt, ss and ff, a droop under 1 uV over the record, G1 in the recovery track within 4.3 mV of a normal track, and the first normal sample within 2.10 mV.
 
@@ -170,23 +172,23 @@ model/tatsu_model.sv models the whole IP for simulations of the column ADC that 
 | CHAR_FILE | tatsu_char.txt | characterisation file of one corner |
 | TICK | 5.0 | longest integration step while the inputs stand still, ns |
 
-The inputs are taken as moving linearly between their changes, so a testbench should update them at least every nanosecond for a tone near Nyquist (model/tatsu_record_tb.sv uses 1 ns). The source resistance on each input pin is not a parameter. The characterisation file gives it as rsource_ohm, read from the bench fixture's source resistors, so a testbench must drive the pins as that fixture does (100 ohm per side). The model stops with a message on a characterisation file that is missing, garbled or has a hole, at a supply 5 mV or more away from the one it was characterised at, and at a look-up beyond the ends of a table or of the pedestal grid, which names the table and the value. A characterisation file is written at a corner by the model_sfdr bench, for example by `make build/model/tatsu_char_tt.txt`. The main figures of the files that the model_sfdr bench wrote in the clean-clone CI run of commit 8be7d14 (extracted core) are:
+The inputs are taken as moving linearly between their changes, so a testbench should update them at least every nanosecond for a tone near Nyquist (model/tatsu_record_tb.sv uses 1 ns). The source resistance on each input pin is not a parameter. The characterisation file gives it as rsource_ohm, read from the bench fixture's source resistors, so a testbench must drive the pins as that fixture does (100 ohm per side). The model stops with a message on a characterisation file that is missing, garbled or has a hole, at a supply 5 mV or more away from the one it was characterised at, and at a look-up beyond the ends of a table or of the pedestal grid, which names the table and the value. A characterisation file is written at a corner by the model_sfdr bench, for example by `make build/model/tatsu_char_tt.txt`. The main figures of the files that the model_sfdr bench wrote in the clean-clone CI run of commit e27cfb6 (extracted core) are:
 
 | Figure | tt, 1.2 V, 27 C | ss, 1.1 V, 0 C | ff, 1.4 V, 70 C |
 |---|---|---|---|
-| boosted gate level of S1 at the end of track | 1.743 V | 1.725 V | 1.805 V |
-| Ron of S1 at 0.35, 0.55 and 0.75 V | 121, 157 and 252 ohm | 124, 169 and 316 ohm | 119, 148 and 205 ohm |
+| boosted gate level of S1 at the end of track | 1.743 V | 1.725 V | 1.807 V |
+| Ron of S1 at 0.35, 0.55 and 0.75 V | 121, 157 and 252 ohm | 124, 169 and 315 ohm | 119, 147 and 205 ohm |
 | track capacitance of a bottom plate | 1.098 pF | 1.232 pF | 0.973 pF |
-| OTA open-loop gain at 0 and 0.4 V of output | 4513 and 4241 | 4367 and 3959 | 4476 and 4229 |
-| hold feedback factor beta | 0.598 | 0.628 | 0.566 |
-| unity-gain frequency of the hold loop | 7.93 MHz | 7.51 MHz | 8.24 MHz |
-| slew rate on a 0.4 V step, 20 to 80 % | 6.6 V/us | 5.9 V/us | 8.0 V/us |
+| OTA open-loop gain at 0 and 0.4 V of output | 5665 and 4784 | 5422 and 4434 | 5674 and 4585 |
+| hold feedback factor beta | 0.597 | 0.629 | 0.563 |
+| unity-gain frequency of the hold loop | 7.22 MHz | 6.98 MHz | 7.42 MHz |
+| slew rate on a 0.4 V step, 20 to 80 % | 5.8 V/us | 5.1 V/us | 7.1 V/us |
 | G1E falls after CLK falls (the sample) | 2.7 ns | 5.9 ns | 1.3 ns |
-| G2 rises after CLK falls (the hold) | 15.6 ns | 34.7 ns | 8.2 ns |
-| G1 rises after CLK rises (the track) | 15.2 ns | 33.8 ns | 7.9 ns |
-| held output common mode | 0.544 V | 0.554 V | 0.531 V |
+| G2 rises after CLK falls (the hold) | 15.8 ns | 35.1 ns | 8.3 ns |
+| G1 rises after CLK rises (the track) | 15.3 ns | 34.0 ns | 8.0 ns |
+| held output common mode | 0.543 V | 0.544 V | 0.537 V |
 
-On the sfdr bench's record the model reads within the 3 dB of model_agreement at ff, and misses it at tt and ss (see Performance): it reads 73.96 dB at tt against 79.41 dB on the transistors, and 79.65 dB at ss against 74.15 dB. It carries the memory of the previous hold that the OTA's unreset first stage leaves in each sample only through its pedestal grid (doc/notes/model-hold-memory.md), so its SFDR is pessimistic at tt and optimistic at ss.
+On the sfdr bench's record the model reads within 0.7 dB of the transistors at every corner (see Performance): 92.40 against 92.24 dB at tt, 86.52 against 87.23 dB at ss and 96.16 against 95.74 dB at ff. The OTA's first stage is reset in every track phase, so a held sample no longer carries the previous one, and the pedestal grid against the sample and the previous held output keeps only what the transistors show of it (doc/notes/model-hold-memory.md).
 
 ## Layout
 

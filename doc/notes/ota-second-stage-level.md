@@ -6,4 +6,4 @@ The common-mode amplifier's tail M16 sat in triode at ss (Vds 44 mV against a Vd
 
 ## Fix
 
-The output sources carry 80 uA instead of 70, the nulling resistors are 1.2 kohm instead of 0.35 kohm, above 1/gm5, so their zero adds phase, and the output capacitors are 7.2 pF instead of 3.9 pF. A lower phase margin peaks the OTA's noise, so the margin and the noise moved together: the noise bench at ff reads 164.9 uVrms with 89.4 uVrms from the OTA (`signoff sim signoff/tatsu.toml noise --corner ff`, extracted core), and M16 has 61 mV above its saturation voltage at ss in the OTA hold deck.
+The output sources carry 80 uA instead of 70, the nulling resistors are 1.2 kohm instead of 0.35 kohm, above 1/gm5, so their zero adds phase, and the output capacitors are 7.2 pF instead of 3.9 pF. A lower phase margin peaks the OTA's noise, so the margin and the noise moved together. In the clean-clone CI run of commit e27cfb6 (extracted core) the noise bench reads 164.1 uVrms at ff with 87.9 uVrms from the OTA, pm_ota reads 60.8 deg at ff, and M16 has 63.7 mV above its saturation voltage at ss (review_m16_margin). The larger output capacitors lower the slew rate of a 0.4 V step from 5.9 to 5.1 V/us at ss (20 to 80 %, the model's characterisation), below the plan's 6 V/us, while every held-sample row settles within the hold window.
