@@ -126,7 +126,7 @@ The on-resistance of S1 at the boosted gate level rises with the input, and this
 
 ![On-resistance of S1 against input](ron_s1.png)
 
-The SFDR against input frequency of a full-scale tone comes from the real-number model, not from the transistors (`make model-sweep` on commit e5ac1e0, 256 held samples a point, every point in doc/model_results.md). The model reads 64.4 to 65.1 dB at ff over the whole band, where the held error's static curve is steepest, 73.8 to 76.1 dB at tt and 80.1 to 84.9 dB at ss. Against the transistors at 31/64 fclk it is about 5 dB pessimistic at tt, 5 dB optimistic at ss and within 1.5 dB at ff (Performance above, Real-number model below), so these curves show the trend with frequency, not a guaranteed figure:
+The SFDR against input frequency of a full-scale tone comes from the real-number model, not from the transistors (`make model-sweep` on commit 682dc6d, 256 held samples a point, every point in doc/model_results.md). The model reads 92.2 to 102.9 dB at tt, 86.3 to 94.9 dB at ss and 96.0 to 98.2 dB at ff, falling towards Nyquist where the on-resistance of S1 shapes the track. Against the transistors at 31/64 fclk it agrees within 0.7 dB at every corner (Performance above, Real-number model below), while these curves show the trend with frequency from the model alone:
 
 ![SFDR against input frequency, real-number model](model_sfdr_fin.png)
 
