@@ -110,7 +110,7 @@ Every figure below comes from the whole circuit with the extracted core (tatsu_c
 
 The OTA's first stage is reset in every track phase by S5, which shorts its outputs X1 and X2 on a boosted gate of its own (R29). Before it, each held sample carried part of the previous one: a full-scale sample read up to 4.94 mV apart after a hold of the opposite sign and after one of the same sign at ff (memory bench on the design of commit fd077bc), and the SFDR read 79.4, 74.2 and 65.6 dB at tt, ss and ff, with the model missing the transistors by 5.5 dB at tt and ss. With S5 the memory row reads at most 0.012 mV, the SFDR rose by 13 to 30 dB, and the model agrees within 0.7 dB at every corner. The sfdr record at ss against the same samples as a staircase of DC levels (`make memory-staircase CORNER=ss`, doc/memory_staircase.md, design of commit 0cdec62) reads 87.2 against 93.3 dB, so the input moving in track, and no longer the previous hold, now sets the spur.
 
-The mismatch row misses on seed 18, a 3.4 sigma draw of the input pair alone (doc/notes/selftest-mismatch-redraw.md, R51). The input pair is two nfet_01v8_lvt devices of 180/0.67 um (121 um2 each) at 34 uA, with a gm of 0.86 mS at ss. Each first-stage load is split into a fixed pfet_01v8_lvt part of 240/8 um (1920 um2) on a bias of its own, carrying 25 uA at a gm of 0.26 mS, and a controlled part of 16/1.8 um on VCTL, carrying 9 uA at 0.09 mS, so gm_load/gm_in is 0.41 and the loads give about 17 % of the offset variance, most of it from the short controlled part, against 31 % before (R30). Over 100 seeds at ss, 1.1 V, 0 C (`signoff sim signoff/tatsu.toml held --corner ss --samples 100`, on commit 0cdec62, whose circuits are those of that CI run, extracted core), the signed held error has these statistics. The first 30 seeds are the row's.
+The mismatch row misses on seed 18, a 3.4 sigma draw of the input pair alone (doc/notes/selftest-mismatch-redraw.md, R51). The input pair is two nfet_01v8_lvt devices of 180/0.67 um (121 um2 each) at 34 uA, with a gm of 0.86 mS at ss. Each first-stage load is split into a fixed pfet_01v8_lvt part of 240/8 um (1920 um2) on a bias of its own, carrying 25 uA at a gm of 0.26 mS, and a controlled part of 16/1.8 um on VCTL, carrying 9 uA at 0.09 mS, so gm_load/gm_in is 0.41 (operating point of benches/ota_hold.sp at ss, schematic), and by those ratios and the kit's threshold mismatch the loads give about 17 % of the offset variance, most of it from the short controlled part, against 31 % before (R30). Over 100 seeds at ss, 1.1 V, 0 C (`signoff sim signoff/tatsu.toml held --corner ss --samples 100`, on commit 0cdec62, whose circuits are those of that CI run, extracted core), the signed held error has these statistics. The first 30 seeds are the row's.
 
 | vid | Mean | Sigma | Worst of seeds 1 to 30 (the CI's row) | Worst of 100 |
 |---|---|---|---|---|
@@ -152,7 +152,7 @@ The project adds rows of its own for the cases of doc/design_review.rst, from th
 
 At ff both top plates and CMC fall together in the stretched hold (0.92 and 0.84 mV over 1.024 ms), a common-mode move, while the differential output moves by 0.0055 mV at most. Both rose with the reset OTA, from 0.06 and 0.02 mV in the run of commit 8be7d14, and leakage_top now holds by 0.08 mV. The move is not leakage. A copy of the CI's leakage deck at ff with more nodes saved shows CMC settling by 0.8 mV within the first 10 us of the stretched hold, from the periodic state of normal operation to the static one of a hold that does not end, and moving by 7 uV from 10 us to 1.024 ms.
 
-M16's margin at the crossed corners comes from the held bench of the crossed configuration at vid of -0.4 and 0.4 V (`signoff sim signoff/crossed/tatsu_crossed.toml held --corner CORNER --at vdd=VDD`, design of commit 0cdec62, extracted core): 69.8 mV at ss, 1.4 V, 87.1 mV at ff, 1.1 V, 63.7 and 69.4 mV at ss with low resistance and capacitance at 1.1 and 1.4 V, and 93.1 and 87.2 mV at ff with high resistance and capacitance at 1.4 and 1.1 V. X1 and X2 sit at 0.640 to 0.644 V at the ss crossings and 0.584 to 0.588 V at the ff ones, and the held error there is at most 0.33 mV.
+M16's margin at the crossed corners comes from the held bench of the crossed configuration at vid of -0.4 and 0.4 V (`signoff sim signoff/crossed/tatsu_crossed.toml held --corner CORNER --at vdd=VDD`, design of commit 0cdec62, extracted core): 69.8 mV at ss, 1.4 V, 87.1 mV at ff, 1.1 V, 63.7 and 69.4 mV at ss with low resistance and capacitance at 1.1 and 1.4 V, and 93.1 and 87.2 mV at ff with high resistance and capacitance at 1.4 and 1.1 V. X1 and X2 sit at 0.640 to 0.644 V at the ss crossings and 0.584 to 0.588 V at the ff ones, and the held error there is at most 0.33 mV. The stability bench at the same six crossings (`signoff sim signoff/crossed/tatsu_crossed.toml stability`, same design) reads pm_ota of 61.2 to 71.8 deg and pm_cmfb of 62.0 to 71.6 deg, the lowest of both at ff, 1.1 V, with the common-mode loop crossing between 3.78 and 5.26 MHz.
 
 The 1024-cycle droop test on transistors (`make selftest-long`, extracted core, doc/selftest_long.md) SELFTEST_LONG_TEXT
 
