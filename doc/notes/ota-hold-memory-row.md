@@ -20,4 +20,4 @@ The OTA's first stage is not reset in track. When S4 shorts the outputs, the Mil
 
 ## Fix
 
-None yet. A switch that resets the first stage in track is the fix, and review_memory stays in signoff/pending until it is made.
+S5 shorts X1 and X2 in track on GR, a boosted copy of P1 from a driver of its own inside tatsu_ota (R29). In the clean-clone CI run of commit e27cfb6 (extracted core) review_memory reads 0.0002 mV at tt, 0.0118 mV at ss and 0.0006 mV at ff, and the first-stage outputs differ by about 9 uV at the sample (review_reset, added after that run).
