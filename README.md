@@ -154,7 +154,7 @@ At ff both top plates and CMC fall together in the stretched hold (0.92 and 0.84
 
 M16's margin at the crossed corners comes from the held bench of the crossed configuration at vid of -0.4 and 0.4 V (`signoff sim signoff/crossed/tatsu_crossed.toml held --corner CORNER --at vdd=VDD`, design of commit 0cdec62, extracted core): 69.8 mV at ss, 1.4 V, 87.1 mV at ff, 1.1 V, 63.7 and 69.4 mV at ss with low resistance and capacitance at 1.1 and 1.4 V, and 93.1 and 87.2 mV at ff with high resistance and capacitance at 1.4 and 1.1 V. X1 and X2 sit at 0.640 to 0.644 V at the ss crossings and 0.584 to 0.588 V at the ff ones, and the held error there is at most 0.33 mV. The stability bench at the same six crossings (`signoff sim signoff/crossed/tatsu_crossed.toml stability`, same design) reads pm_ota of 61.2 to 71.8 deg and pm_cmfb of 62.0 to 71.6 deg, the lowest of both at ff, 1.1 V, with the common-mode loop crossing between 3.78 and 5.26 MHz.
 
-The 1024-cycle droop test on transistors (`make selftest-long`, extracted core, doc/selftest_long.md) SELFTEST_LONG_TEXT
+The 1024-cycle droop test on transistors (`make selftest-long` on commit e27cfb6, whose circuits are those of the CI run, extracted core, doc/selftest_long.md) meets every selftest row at tt, ss and ff: RECORD lasts exactly 1024 cycles with no track inside it, the held output moves by at most 0.0015 mV, G1 in the recovery track lies within 6.5 mV of a normal track and the first normal sample within 0.28 mV.
 
 signoff/tatsu_core.toml adds one row on the core alone, from the core bench (the clock generator and the rail as schematics driving the extracted core, third cycle): core_gate_level, the lowest level of G1, G1E and G2 after their edges, at least 1.66 V at every corner. Its `signoff run` in the same CI run gives 1.680 V at ss, 1.696 V at tt and 1.751 V at ff, with a highest level of 1.865 V at ff (core_gate_ceiling, at most 1.90 V), and ends in SIGNOFF PASS with DRC, LVS and the planted layout fault, which routes the bottom plates over the via stacks of S2 and must fail LVS. The faults of tatsu.toml take the top plates to the OTA inputs uncrossed, which must fail function_tt, draw S5 across the OTA's outputs instead of its first-stage outputs, which must fail review_memory (5.82 mV at ff), draw the OTA's neutralising capacitors uncrossed, which took the model's SFDR below the model_sfdr row before S5 and no longer does (85.3 to 90.6 dB, a listed miss in signoff/pending), and clock the self-test sequencer's state on the rising edge, which must fail logic_bench. Three of the four faults of tatsu.toml and the layout fault were caught in that run.
 

@@ -161,7 +161,7 @@ The droop of a good part is far below one LSB of the column ADC (0.78 mV over 0.
 | precharged boost plates against RAIL | 0.0005 mV (tt) | 5 mV |
 | held differential output | 0.0055 mV (ss) | 0.78 mV |
 
-The whole 1024-cycle test on transistors (`make selftest-long` on the design of commit 0d41870, whose circuits are those of that CI run, doc/selftest_long.md) gives a record of exactly 1024 cycles with no track phase inside it at tt, ss and ff, a droop under 1 uV over the record, G1 in the recovery track within 4.3 mV of a normal track, and the first normal sample within 2.10 mV.
+The whole 1024-cycle test on transistors (`make selftest-long` on commit e27cfb6, whose circuits are those of that CI run, doc/selftest_long.md) gives a record of exactly 1024 cycles with no track phase inside it at tt, ss and ff, a droop of at most 0.0015 mV over the record, G1 in the recovery track within 6.5 mV of a normal track, and the first normal sample within 0.28 mV.
 
 ## Real-number model
 
