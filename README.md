@@ -85,7 +85,7 @@ Each top plate of the array sees about 11 fF of routing beside its 17.7 fF to VS
 
 ## Results
 
-Every figure below comes from the whole circuit with the extracted core (tatsu_core from its drawn layout, capacitance only) and every other cell from its schematic (junction areas and estimated wire loads), from the whole `signoff run signoff/tatsu.toml` of a clean-clone `bash .ci/run` of commit e27cfb6. The corners are tt (1.2 V, 27 C), ss (1.1 V, 0 C, high resistance and capacitance) and ff (1.4 V, 70 C, low resistance and capacitance). The worst value sets the result. The rows model_agreement and model_sfdr come from the real-number model, characterised in the same run from the same netlists, and model_agreement compares it with the transistors. The logic rows come from Icarus and from the stock OpenROAD flow.
+Every figure below comes from the whole circuit with the extracted core (tatsu_core from its drawn layout, capacitance only) and every other cell from its schematic (junction areas and estimated wire loads), from the whole `signoff run signoff/tatsu.toml` of a clean-clone `bash .ci/run` of commit 8fbee0f. The corners are tt (1.2 V, 27 C), ss (1.1 V, 0 C, high resistance and capacitance) and ff (1.4 V, 70 C, low resistance and capacitance). The worst value sets the result. The rows model_agreement and model_sfdr come from the real-number model, characterised in the same run from the same netlists, and model_agreement compares it with the transistors. The logic rows come from Icarus and from the stock OpenROAD flow.
 
 | Row | Limit | Worst | Where | Other corners | Status |
 |---|---|---|---|---|---|
@@ -133,7 +133,7 @@ The project adds rows of its own for the cases of doc/design_review.rst, from th
 | review_idle_ceiling | at most 1.90 V | 1.859 V | ff, 1.4 V | met |
 | review_kick, +0.4 V after four holds at -0.4 V | at most 4 mV | 0.27 mV | ff | met |
 | review_memory, a full-scale sample after an opposite-sign one against after a same-sign one | at most 0.4 mV | 0.012 mV | ss | met |
-| review_reset, X1 - X2 at the sample after an opposite-sign full-scale hold | at most 1 mV | REVIEW_RESET | | met |
+| review_reset, X1 - X2 at the sample after an opposite-sign full-scale hold | at most 1 mV | 0.0088 mV | ff | met |
 | review_output_cm, held output common mode | 0.50 to 0.60 V | 0.534 V | ff | met |
 | review_cm_error, held output common mode against VOCM | at most 20 mV | 4.4 mV | ff | met |
 | review_m16_margin, the OTA's common-mode tail above its saturation voltage in hold | at least 50 mV | 63.7 mV | ss | met (75.6 at tt, 91.4 at ff) |
@@ -263,23 +263,23 @@ which uses signoff/crossed/tatsu_crossed.toml and writes doc/crossed_corners.md 
 
 ## Simulation cost
 
-The clean-clone `bash .ci/run` of commit e27cfb6, with an empty HOME, took 15 minutes 31 s on 8 cores and 90 minutes of user CPU time (1 minute of system time), so 2 cores need about 46 minutes. signoff reports 736 s for the spec check of tatsu.toml and 152 s for its four planted faults, and 12 s for the core bench of tatsu_core.toml, 5 s for its DRC and 3 s for its layout fault. The runs of each bench in the spec check took these times, each run on one thread with the machine fully loaded, summed over the bench's runs (from the times at which each run's deck and log were written):
+The clean-clone `bash .ci/run` of commit 8fbee0f, with an empty HOME, took 13 minutes 23 s on 8 cores and 80 minutes of user CPU time (1 minute of system time), so 2 cores need about 41 minutes. signoff reports 629 s for the spec check of tatsu.toml and 134 s for its four planted faults, and 13 s for the core bench of tatsu_core.toml, 6 s for its DRC and 4 s for its layout fault. The runs of each bench in the spec check took these times, each run on one thread with the machine fully loaded, summed over the bench's runs (from the times at which each run's deck and log were written):
 
 | Bench | Runs | Seconds | Simulated clock cycles a run |
 |---|---|---|---|
-| startup | 3 | 1219 | 31, with the self-test logic |
-| held | 99 (90 of them the mismatch row's) | 937 | 5 |
-| model | 3 | 573 | 54 of the pedestal sequence and 77 of the sfdr record |
-| selftest | 3 | 519 | 23, with the self-test logic |
-| stability | 3 | 448 | five runs of one window each |
-| sfdr | 3 | 370 | 77 |
-| model_sfdr | 3 | 324 | 54 |
-| bootdrv | 8 | 164 | 4, the clock generator and the rail driving the core |
+| startup | 3 | 1121 | 31, with the self-test logic |
+| held | 99 (90 of them the mismatch row's) | 764 | 5 |
+| model | 3 | 598 | 54 of the pedestal sequence and 77 of the sfdr record |
+| stability | 3 | 484 | five runs of one window each |
+| selftest | 3 | 401 | 23, with the self-test logic |
+| sfdr | 3 | 305 | 77 |
+| model_sfdr | 3 | 262 | 54 |
+| bootdrv | 8 | 143 | 4, the clock generator and the rail driving the core |
 | flow | 1 | 111 | the stock flow through routing, on one core |
-| function | 3 | 95 | 21 |
-| overstress | 3 | 92 | 9 |
-| memory | 3 | 52 | 9 |
-| kick, leakage, supply, logic, bootdrv_long | 13 | 120 | |
+| overstress | 3 | 87 | 9 |
+| function | 3 | 81 | 21 |
+| memory | 3 | 41 | 9 |
+| leakage, kick, logic, supply, bootdrv_long | 12 | 103 | |
 | noise | 3 | not recorded, because its command bench writes no deck | the OTA in hold, .noise and .ac |
 
-Earlier clean-clone runs, before the OTA's first stage was reset, took 14 minutes 47 s and 83 minutes of user CPU time (commit 8be7d14), 16 minutes 22 s and 95 minutes (commit 12684d5) and 14 minutes 56 s and 87 minutes (commit 705974f). An analog cycle costs about 1 s at reltol 1e-4 with the step left to the error control, and a cycle with the synthesised logic on the kit's transistor-level cells about 6.6 s on an idle machine (the function and selftest decks at tt in the tolerance study of doc/notes/bench-reltol.md, 18.5 s for 21 cycles and 152 s for 23), which is why only the selftest and startup benches simulate the logic (R20, R48). The held-sample decks bound the step at 10 ns, the bootdrv and core decks at 0.2 ns, and the leakage and bootdrv_long decks at 0.5 us through their idle stretches. Before this, the clean-clone runs of commits b8fed47 and 93984ed took 25 minutes 27 s and 29 minutes 27 s on 8 cores and 146 and 173 minutes of user CPU time, at reltol 1e-3 with 1 ns and 50 ps bounds. The 1024-cycle droop test of `make selftest-long` takes about 70 minutes of one core a corner.
+The clean-clone run of commit e27cfb6, the same circuits without the review_reset row, gave every other figure again in 15 minutes 31 s and 90 minutes of user CPU time. Earlier clean-clone runs, before the OTA's first stage was reset, took 14 minutes 47 s and 83 minutes of user CPU time (commit 8be7d14), 16 minutes 22 s and 95 minutes (commit 12684d5) and 14 minutes 56 s and 87 minutes (commit 705974f). An analog cycle costs about 1 s at reltol 1e-4 with the step left to the error control, and a cycle with the synthesised logic on the kit's transistor-level cells about 6.6 s on an idle machine (the function and selftest decks at tt in the tolerance study of doc/notes/bench-reltol.md, 18.5 s for 21 cycles and 152 s for 23), which is why only the selftest and startup benches simulate the logic (R20, R48). The held-sample decks bound the step at 10 ns, the bootdrv and core decks at 0.2 ns, and the leakage and bootdrv_long decks at 0.5 us through their idle stretches. Before this, the clean-clone runs of commits b8fed47 and 93984ed took 25 minutes 27 s and 29 minutes 27 s on 8 cores and 146 and 173 minutes of user CPU time, at reltol 1e-3 with 1 ns and 50 ps bounds. The 1024-cycle droop test of `make selftest-long` takes about 70 minutes of one core a corner.

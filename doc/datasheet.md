@@ -35,7 +35,7 @@ In track (CLK high) the outputs are shorted together at the output common mode. 
 
 ## Timing
 
-The clock generator derives the phases from CLK. All times are at the switch gates, after the drivers, from the bootdrv bench of the clean-clone CI run of commit e27cfb6 (`signoff run signoff/tatsu.toml`, extracted core, reltol 1e-4 with a 0.2 ns step bound).
+The clock generator derives the phases from CLK. All times are at the switch gates, after the drivers, from the bootdrv bench of the clean-clone CI run of commit 8fbee0f (`signoff run signoff/tatsu.toml`, extracted core, reltol 1e-4 with a 0.2 ns step bound).
 
 | Quantity | Budget | tt, 1.2 V, 27 C | ss, 1.1 V, 0 C | ff, 1.4 V, 70 C |
 |---|---|---|---|---|
@@ -58,7 +58,7 @@ The whole circuit draws 382 uA at tt, 1.2 V, 27 C with a full-scale tone (supply
 ## Performance
 
 <!-- performance table, written by meas/datasheet_rows.tcl -->
-The figures come from the clean-clone CI run of commit e27cfb6 (`signoff run signoff/tatsu.toml` inside `bash .ci/run`), from the whole circuit with the extracted core and the other cells as schematics, or from the real-number model characterised there where the source says so. Min and max are taken over every corner and every point of the row (supply, input or seed), and typ is the worst figure at tt. A row whose figure is not met is marked so and listed in signoff/pending.
+The figures come from the clean-clone CI run of commit 8fbee0f (`signoff run signoff/tatsu.toml` inside `bash .ci/run`), from the whole circuit with the extracted core and the other cells as schematics, or from the real-number model characterised there where the source says so. Min and max are taken over every corner and every point of the row (supply, input or seed), and typ is the worst figure at tt. A row whose figure is not met is marked so and listed in signoff/pending.
 
 | Row | Limit | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -89,6 +89,7 @@ The figures come from the clean-clone CI run of commit e27cfb6 (`signoff run sig
 | review_idle_ceiling | at most 1.90 | 1.828 |  | 1.859 | V | extracted core |
 | review_kick | at most 4 | 0.1498 | 0.202 | 0.2703 | mV | extracted core |
 | review_memory | at most 0.4 | 0.0002 | 0.0002 | 0.0118 | mV | extracted core |
+| review_reset | at most 1 | 0.008521 | 0.008521 | 0.008831 | mV | extracted core |
 | review_output_cm | at least 0.50, at most 0.60 | 0.5335 | 0.5429 | 0.5556 | V | extracted core |
 | review_cm_error | at most 20 | 1.188 | 2.717 | 4.374 | mV | extracted core |
 | review_m16_margin | at least 50 | 63.65 | 75.58 | 92.46 | mV | extracted core |
@@ -110,7 +111,7 @@ The rows model_sfdr, review_*, selftest_* and leakage_* are the project's own, a
 
 ## Curves
 
-The spectrum of the sfdr bench's 64 held samples of a 0.8 Vppd tone at 31/64 fclk at tt has its largest spur at the third harmonic, aliased to bin 29, 92.2 dB below the fundamental (the sfdr bench's record in the clean-clone CI run of commit e27cfb6, extracted core, drawn by meas/spectrum_plot.tcl as `make sfdr CORNER=tt` does):
+The spectrum of the sfdr bench's 64 held samples of a 0.8 Vppd tone at 31/64 fclk at tt has its largest spur at the third harmonic, aliased to bin 29, 92.2 dB below the fundamental (the sfdr bench's record in the clean-clone CI run of commit 8fbee0f, extracted core, drawn by meas/spectrum_plot.tcl as `make sfdr CORNER=tt` does):
 
 ![Spectrum of 64 held samples at tt](sfdr_tt.png)
 
@@ -150,7 +151,7 @@ HOLD and RECORD move only on falling edges. A new test needs TEST seen low at a 
 | HOLD and RECORD settle | 100 ns before the rising edge, the flow's constraint; 1.2 to 3.0 ns after CLK falls, on transistors at 70 C |
 | flow timing, ss_n40C_1v28 and ff_100C_1v65 with a 5 % derate | worst setup slack 292.87 ns, worst hold slack 0.12 ns |
 
-The droop of a good part is far below one LSB of the column ADC (0.78 mV over 0.8 Vppd). In the clean-clone CI run of commit e27cfb6 (extracted core, the logic's synthesised netlist on the kit's transistor-level cells, 70 C) the 16-cycle test reads a droop of at most 0.0015 mV over the record, the first normal sample after the recovery track is within 0.28 mV of a full-scale step that came inside the stretched hold, and G1 in the recovery track lies within 1.7 mV of a normal track. The leakage bench of the same run holds tatsu_analog in a 1.024 ms stretched hold with the clock stopped and reads these drifts, worst over tt, ss and ff at 70 C:
+The droop of a good part is far below one LSB of the column ADC (0.78 mV over 0.8 Vppd). In the clean-clone CI run of commit 8fbee0f (extracted core, the logic's synthesised netlist on the kit's transistor-level cells, 70 C) the 16-cycle test reads a droop of at most 0.0015 mV over the record, the first normal sample after the recovery track is within 0.28 mV of a full-scale step that came inside the stretched hold, and G1 in the recovery track lies within 1.7 mV of a normal track. The leakage bench of the same run holds tatsu_analog in a 1.024 ms stretched hold with the clock stopped and reads these drifts, worst over tt, ss and ff at 70 C:
 
 | Node | Drift over 1.024 ms | Margin |
 |---|---|---|
@@ -172,7 +173,7 @@ model/tatsu_model.sv models the whole IP for simulations of the column ADC that 
 | CHAR_FILE | tatsu_char.txt | characterisation file of one corner |
 | TICK | 5.0 | longest integration step while the inputs stand still, ns |
 
-The inputs are taken as moving linearly between their changes, so a testbench should update them at least every nanosecond for a tone near Nyquist (model/tatsu_record_tb.sv uses 1 ns). The source resistance on each input pin is not a parameter. The characterisation file gives it as rsource_ohm, read from the bench fixture's source resistors, so a testbench must drive the pins as that fixture does (100 ohm per side). The model stops with a message on a characterisation file that is missing, garbled or has a hole, at a supply 5 mV or more away from the one it was characterised at, and at a look-up beyond the ends of a table or of the pedestal grid, which names the table and the value. A characterisation file is written at a corner by the model_sfdr bench, for example by `make build/model/tatsu_char_tt.txt`. The main figures of the files that the model_sfdr bench wrote in the clean-clone CI run of commit e27cfb6 (extracted core) are:
+The inputs are taken as moving linearly between their changes, so a testbench should update them at least every nanosecond for a tone near Nyquist (model/tatsu_record_tb.sv uses 1 ns). The source resistance on each input pin is not a parameter. The characterisation file gives it as rsource_ohm, read from the bench fixture's source resistors, so a testbench must drive the pins as that fixture does (100 ohm per side). The model stops with a message on a characterisation file that is missing, garbled or has a hole, at a supply 5 mV or more away from the one it was characterised at, and at a look-up beyond the ends of a table or of the pedestal grid, which names the table and the value. A characterisation file is written at a corner by the model_sfdr bench, for example by `make build/model/tatsu_char_tt.txt`. The main figures of the files that the model_sfdr bench wrote in the clean-clone CI run of commit 8fbee0f (extracted core) are:
 
 | Figure | tt, 1.2 V, 27 C | ss, 1.1 V, 0 C | ff, 1.4 V, 70 C |
 |---|---|---|---|
