@@ -27,6 +27,34 @@ proc read_text {path} {
     return $text
 }
 
+# the corner, command, exit status and log of a run folder that a make target
+# wrote around one signoff sim run of a bench (files command and sim.log)
+proc read_run_folder {folder bench} {
+    set command [string trim [read_text [file join $folder command]]]
+    if {![regexp "^signoff sim \\S+ $bench --corner (\\w+) " $command -> corner]} {
+        error "$folder/command: expected a signoff sim line of the $bench bench, got '$command'"
+    }
+    set log [read_text [file join $folder sim.log]]
+    if {![regexp -line {^exit (\d+)$} $log -> status]} {
+        error "$folder/sim.log has no exit line"
+    }
+    return [list $corner $command $status $log]
+}
+
+# a report script's main: read each run folder and write the report to OUTPUT
+proc write_run_report {script arguments reader reporter} {
+    if {[llength $arguments] < 2} {
+        error "usage: $script OUTPUT RUN_FOLDER..."
+    }
+    set runs {}
+    foreach folder [lrange $arguments 1 end] {
+        lappend runs [$reader $folder]
+    }
+    set handle [open [lindex $arguments 0] w]
+    puts -nonewline $handle "[string trimright [$reporter $runs] \n]\n"
+    close $handle
+}
+
 # the non-blank lines of a record file as {line_number fields}, each with exactly count fields
 proc read_records {path count layout} {
     set records {}

@@ -3,14 +3,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # the command, the exit line, the printed figures and the row lines of one
 # run folder of the long self-test, as written by the make target
 proc read_long_run {folder} {
-    set command [string trim [read_text [file join $folder command]]]
-    if {![regexp {^signoff sim \S+ selftest --corner (\w+) } $command -> corner]} {
-        error "$folder/command: expected a signoff sim line of the selftest bench, got '$command'"
-    }
-    set log [read_text [file join $folder sim.log]]
-    if {![regexp -line {^exit (\d+)$} $log -> status]} {
-        error "$folder/sim.log has no exit line"
-    }
+    lassign [read_run_folder $folder selftest] corner command status log
     set figures [regexp -all -inline -line "^selftest $corner\[ :\].*$" $log]
     set rows [regexp -all -inline -line {^row selftest_\S+.*$} $log]
     if {$status == 0 && (![llength $figures] || ![llength $rows])} {
@@ -35,16 +28,5 @@ proc long_report {runs} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "selftest_long.tcl"} {
-    run_main {
-        if {[llength $argv] < 2} {
-            error "usage: selftest_long.tcl OUTPUT RUN_FOLDER..."
-        }
-        set runs {}
-        foreach folder [lrange $argv 1 end] {
-            lappend runs [read_long_run $folder]
-        }
-        set handle [open [lindex $argv 0] w]
-        puts $handle [long_report $runs]
-        close $handle
-    }
+    run_main {write_run_report selftest_long.tcl $argv read_long_run long_report}
 }

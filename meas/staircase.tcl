@@ -16,14 +16,7 @@ set staircase_figures {sine_sfdr_db staircase_sfdr_db gap_db sine_spur_bin stair
 
 # the command, exit status and figures of one run folder, as written by the make target
 proc read_staircase_run {folder} {
-    set command [string trim [read_text [file join $folder command]]]
-    if {![regexp {^signoff sim \S+ staircase --corner (\w+) } $command -> corner]} {
-        error "$folder/command: expected a signoff sim line of the staircase bench, got '$command'"
-    }
-    set log [read_text [file join $folder sim.log]]
-    if {![regexp -line {^exit (\d+)$} $log -> status]} {
-        error "$folder/sim.log has no exit line"
-    }
+    lassign [read_run_folder $folder staircase] corner command status log
     if {$status != 0} {
         error "$folder: signoff sim exited with status $status"
     }
@@ -69,16 +62,5 @@ proc staircase_report {runs} {
 # benches/staircase.tcl sources this file for its levels, so the script's own
 # path and not its name tells a run of the report
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    run_main {
-        if {[llength $argv] < 2} {
-            error "usage: staircase.tcl OUTPUT RUN_FOLDER..."
-        }
-        set runs {}
-        foreach folder [lrange $argv 1 end] {
-            lappend runs [read_staircase_run $folder]
-        }
-        set handle [open [lindex $argv 0] w]
-        puts -nonewline $handle [staircase_report $runs]
-        close $handle
-    }
+    run_main {write_run_report staircase.tcl $argv read_staircase_run staircase_report}
 }

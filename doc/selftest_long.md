@@ -40,4 +40,3 @@ row selftest_droop, met on the schematic: 0.0015 mV (at most 0.2) at ff hlen=3.0
 row selftest_g1_change, met on the schematic: 0.702 mV (at most 10) at ff hlen=3.0 temp=70.0
 row selftest_recovery, met on the schematic: 0.2819 mV (at most 4) at ff hlen=3.0 temp=70.0
 ```
-
