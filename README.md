@@ -282,4 +282,4 @@ The clean-clone `bash .ci/run` of commit 8fbee0f, with an empty HOME, took 13 mi
 | leakage, kick, logic, supply, bootdrv_long | 12 | 103 | |
 | noise | 3 | not recorded, because its command bench writes no deck | the OTA in hold, .noise and .ac |
 
-The clean-clone run of commit e27cfb6, the same circuits without the review_reset row, gave every other figure again in 15 minutes 31 s and 90 minutes of user CPU time. Earlier clean-clone runs, before the OTA's first stage was reset, took 14 minutes 47 s and 83 minutes of user CPU time (commit 8be7d14), 16 minutes 22 s and 95 minutes (commit 12684d5) and 14 minutes 56 s and 87 minutes (commit 705974f). An analog cycle costs about 1 s at reltol 1e-4 with the step left to the error control, and a cycle with the synthesised logic on the kit's transistor-level cells about 6.6 s on an idle machine (the function and selftest decks at tt in the tolerance study of doc/notes/bench-reltol.md, 18.5 s for 21 cycles and 152 s for 23), which is why only the selftest and startup benches simulate the logic (R20, R48). The held-sample decks bound the step at 10 ns, the bootdrv and core decks at 0.2 ns, and the leakage and bootdrv_long decks at 0.5 us through their idle stretches. Before this, the clean-clone runs of commits b8fed47 and 93984ed took 25 minutes 27 s and 29 minutes 27 s on 8 cores and 146 and 173 minutes of user CPU time, at reltol 1e-3 with 1 ns and 50 ps bounds. The 1024-cycle droop test of `make selftest-long` takes about 70 minutes of one core a corner.
+The clean-clone run of commit 6507987, which changed only notes, signoff/pending's reasons and two report scripts' shared reading, gave every figure again in 16 minutes 27 s on 8 cores and 97 minutes of user CPU time (1 minute of system time), the most of these runs, so 2 cores need about 49 minutes. The run of commit e27cfb6, the same circuits without the review_reset row, gave every other figure again in 15 minutes 31 s and 90 minutes of user CPU time. Earlier clean-clone runs, before the OTA's first stage was reset, took 14 minutes 47 s and 83 minutes of user CPU time (commit 8be7d14), 16 minutes 22 s and 95 minutes (commit 12684d5) and 14 minutes 56 s and 87 minutes (commit 705974f). An analog cycle costs about 1 s at reltol 1e-4 with the step left to the error control, and a cycle with the synthesised logic on the kit's transistor-level cells about 6.6 s on an idle machine (the function and selftest decks at tt in the tolerance study of doc/notes/bench-reltol.md, 18.5 s for 21 cycles and 152 s for 23), which is why only the selftest and startup benches simulate the logic (R20, R48). The held-sample decks bound the step at 10 ns, the bootdrv and core decks at 0.2 ns, and the leakage and bootdrv_long decks at 0.5 us through their idle stretches. Before this, the clean-clone runs of commits b8fed47 and 93984ed took 25 minutes 27 s and 29 minutes 27 s on 8 cores and 146 and 173 minutes of user CPU time, at reltol 1e-3 with 1 ns and 50 ps bounds. The 1024-cycle droop test of `make selftest-long` takes about 70 minutes of one core a corner.
