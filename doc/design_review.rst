@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began by reading and calculation, without simulation. Each finding below states the case that fails, its severity, the change made to the plan and the bench or run that covers it. Findings R10 and R11 came from a second reading of the plan, R12 to R22 from a review of the first cut, R23 to R27 from simulations of the extracted core, R28 from the characterisation of the real-number model, R29 to R31, R36 to R41 and R45 from a third review after the drawn core and the model, and R46 to R51 from the self-test mode. R10 was reproduced in a block simulation (6.9 mV at tt) before its fix. R11 was designed out from the start, so the failing gate clamp was not simulated, and the bootdrv bench measures the droop of the driver that was built.
+The plan was reviewed before design work began by reading and calculation, without simulation. Each finding below states the case that fails, its severity, the change made to the plan and the bench or run that covers it. Findings R10 and R11 came from a second reading of the plan, R12 to R22 from a review of the first cut, R23 to R27 from simulations of the extracted core, R28 from the characterisation of the real-number model, R29 to R31, R36 to R41 and R45 from a third review after the drawn core and the model, R46 to R51 from the self-test mode, and R52 from the conditions of use. R10 was reproduced in a block simulation (6.9 mV at tt) before its fix. R11 was designed out from the start, so the failing gate clamp was not simulated, and the bootdrv bench measures the droop of the driver that was built.
 
 .. list-table::
    :header-rows: 1
@@ -232,6 +232,11 @@ The plan was reviewed before design work began by reading and calculation, witho
      - serious
      - Not fixed. Matching the loads by design with the common-mode control moved to the tail left seed 18 at 4.24 mV and halved the common-mode loop's gain, and the pair's area gives no margin because the feedback factor falls with it. No netlist order was chosen for its result (doc/notes/selftest-mismatch-redraw.md).
      - held_error_mismatch row, open in signoff/pending. With the split loads of R30 seed 18 still reads 4.17 mV at ss, vid -0.4 V, and is the worst of 100 seeds
+   * - R52
+     - Without RESETN low at power-up HOLD can stay high. At ss, 1.4 V, 70 C the boost plates exceed 1.95 V just above 10 uA of IBIAS.
+     - serious
+     - Stated as conditions of use.
+     - Ports tables, no bench
 
 Driver comparison
 -----------------

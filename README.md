@@ -34,10 +34,10 @@ In track (CLK high) the bottom plates follow the inputs through S1 and the top p
 | VDD | supply | 1.1 to 1.4 V |
 | VSS | supply | 0 V and substrate |
 | CLK | input | 1 MHz sample clock, 50 % duty, VDD swing, high for track |
-| IBIAS | input | 10 uA sourced into an NMOS diode |
+| IBIAS | input | 10 uA, and not more, sourced into an NMOS diode |
 | INP, INN | input | differential input, 0.8 Vppd full scale around 0.55 V |
 | OUTP, OUTN | output | held differential output around VOCM, 1 pF load per side |
-| RESETN | input | active-low asynchronous reset of the self-test logic, VDD swing |
+| RESETN | input | active-low asynchronous reset of the self-test logic, VDD swing, low while VDD ramps up |
 | TEST | input | high at a rising CLK edge requests one droop test |
 | HLEN1, HLEN0 | input | length of the stretched hold: 16, 64, 256 or 1024 clock cycles for 0 to 3 |
 | RECORD | output | high during the clock cycles whose held samples form the droop record |
@@ -107,6 +107,8 @@ Every figure below comes from the whole circuit with the extracted core (tatsu_c
 | flow_violations, routing DRC, antenna and unrouted nets | 0 | 0 | | | met |
 | flow_setup_slack, ss_n40C_1v28 and ff_100C_1v65, 5 % derate | at least 0 ns | 292.87 ns | ss | 299.0 (ff) | met |
 | flow_hold_slack | at least 0 ns | 0.12 ns | ff | 1.95 (ss) | met |
+
+The overstress figures are at the locked corners. At ss, 1.4 V and 70 C the boost plates of the drivers come within millivolts of the 1.95 V limit at 10 uA, and a bias slightly above 10 uA takes them over it, because RAIL and every boosted level rise with the bias and with temperature.
 
 The OTA's first stage is reset in every track phase by S5, which shorts its outputs X1 and X2 on a boosted gate of its own (R29). Before it, each held sample carried part of the previous one: a full-scale sample read up to 4.94 mV apart after a hold of the opposite sign and after one of the same sign at ff (memory bench on the design of commit fd077bc), and the SFDR read 79.4, 74.2 and 65.6 dB at tt, ss and ff, with the model missing the transistors by 5.5 dB at tt and ss. With S5 the memory row reads at most 0.012 mV, the SFDR rose by 13 to 30 dB, and the model agrees within 0.7 dB at every corner. The sfdr record at ss against the same samples as a staircase of DC levels (`make memory-staircase CORNER=ss`, doc/memory_staircase.md, design of commit 0cdec62) reads 87.2 against 93.3 dB, so the input moving in track, and no longer the previous hold, now sets the spur.
 
@@ -186,7 +188,7 @@ Longer records run on the model from make targets, which write their results wit
 
 ## Self-test mode
 
-The droop test holds one sample over a stretched hold while the column ADC goes on converting every clock cycle, so the tester reads the droop from the codes of the record. TEST is taken at a rising CLK edge, with HLEN, and that track phase samples the tester's DC input as usual. From the next falling edge tatsu_selftest raises HOLD for 16, 64, 256 or 1024 cycles, and the clock generator starts no track phase while HOLD is high, because its input NAND holds its clock low. HOLD and RECORD move only on falling edges, while track is already off, so no runt phase can start. RECORD is HOLD, so the conversions while RECORD is high (one at each rising edge) form the record. The first track after HOLD falls is a recovery cycle whose sample the tester discards, and a new test needs TEST seen low at a rising edge after the last one has ended. RESETN clears the sequencer to idle.
+The droop test holds one sample over a stretched hold while the column ADC goes on converting every clock cycle, so the tester reads the droop from the codes of the record. TEST is taken at a rising CLK edge, with HLEN, and that track phase samples the tester's DC input as usual. From the next falling edge tatsu_selftest raises HOLD for 16, 64, 256 or 1024 cycles, and the clock generator starts no track phase while HOLD is high, because its input NAND holds its clock low. HOLD and RECORD move only on falling edges, while track is already off, so no runt phase can start. RECORD is HOLD, so the conversions while RECORD is high (one at each rising edge) form the record. The first track after HOLD falls is a recovery cycle whose sample the tester discards, and a new test needs TEST seen low at a rising edge after the last one has ended. RESETN clears the sequencer to idle. It must be low while the supply ramps up, because the sequencer's flops power up in any state and some of those states keep the IP in hold.
 
 rtl/tatsu_selftest.sv has 17 flops (the request and the length on rising edges, the state, the 10-bit count and HOLD on falling edges). The build synthesises it with the stock OpenROAD flow's own synthesis step (flow/netlist.tcl) into build/selftest/tatsu_selftest.v and, through OpenROAD's CDL writer, into build/selftest/tatsu_selftest.spice, a subcircuit of the kit's transistor-level sky130_fd_sc_hd cells (79 cells, 960 transistors), which the benches take from the kit's own SPICE file. The IP's top level tatsu (spice/tatsu.spice) holds tatsu_analog and that netlist. Only the selftest and startup benches simulate tatsu, because the logic costs about six times as much per simulated cycle as the analog circuit. Every other bench simulates tatsu_analog with HOLD tied low by the kit's tie cell sky130_fd_sc_hd__conb_1.
 

@@ -9,15 +9,15 @@ Tatsu is a fully differential bottom-plate track-and-hold with flip-around hold 
 | VDD | supply | 1.1 to 1.4 V |
 | VSS | supply | 0 V and substrate |
 | CLK | input | sample clock, VDD swing, high for track, 50 % duty |
-| IBIAS | input | bias current, 10 uA sourced into an NMOS diode |
+| IBIAS | input | 10 uA, and not more, sourced into an NMOS diode |
 | INP, INN | input | differential input, 0.8 Vppd full scale around 0.55 V |
 | OUTP, OUTN | output | held differential output around VOCM, 1 pF load per side |
-| RESETN | input | active-low asynchronous reset of the self-test logic, VDD swing |
+| RESETN | input | active-low asynchronous reset of the self-test logic, VDD swing, low while VDD ramps up |
 | TEST | input | high at a rising CLK edge requests one droop test |
 | HLEN1, HLEN0 | input | length of the stretched hold, 16, 64, 256 or 1024 clock cycles for 0 to 3 |
 | RECORD | output | high during the clock cycles whose held samples form the droop record |
 
-The subcircuit tatsu in spice/tatsu.spice has the pins VDD VSS CLK IBIAS INP INN OUTP OUTN RESETN TEST HLEN1 HLEN0 RECORD, in that order. With TEST low the self-test logic stays idle and the IP behaves as below.
+The subcircuit tatsu in spice/tatsu.spice has the pins VDD VSS CLK IBIAS INP INN OUTP OUTN RESETN TEST HLEN1 HLEN0 RECORD, in that order. After RESETN has been low at power-up, with TEST low the self-test logic stays idle and the IP behaves as below. Its flops power up in any state, and without that reset HOLD can stay high, so that the IP never tracks, until RESETN is pulsed.
 
 In track (CLK high) the outputs are shorted together at the output common mode. The sample is taken when G1E falls, a few nanoseconds after CLK falls, and every bench reads the held value 10 ns before CLK rises again.
 
@@ -30,7 +30,7 @@ In track (CLK high) the outputs are shorted together at the output common mode. 
 | Sample rate | 1 MS/s, CLK high for track, 50 % duty |
 | Input | 0.8 Vppd differential full scale around 0.55 V, driven from 100 ohm per side |
 | Load | 1 pF to VSS on each output (the ADC sampling capacitor) |
-| Bias | 10 uA sourced into IBIAS |
+| Bias | 10 uA, and not more, sourced into an NMOS diode |
 | Output common mode | VOCM, 0.55 V nominal, referred to VSS |
 
 ## Timing
@@ -108,6 +108,8 @@ The figures come from the clean-clone CI run of commit 8fbee0f (`signoff run sig
 <!-- end of the performance table -->
 
 The rows model_sfdr, review_*, selftest_* and leakage_* are the project's own, and the others are the specification's. The review rows check the cases of doc/design_review.rst, and the self-test rows are described under Self-test mode below.
+
+The overstress figures are at the locked corners. At ss, 1.4 V and 70 C the boost plates of the drivers come within millivolts of the 1.95 V limit at 10 uA, and a bias slightly above 10 uA takes them over it, because RAIL and every boosted level rise with the bias and with temperature.
 
 ## Curves
 
