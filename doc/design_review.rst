@@ -233,10 +233,10 @@ The plan was reviewed before design work began by reading and calculation, witho
      - Not fixed. Matching the loads by design with the common-mode control moved to the tail left seed 18 at 4.24 mV and halved the common-mode loop's gain, and the pair's area gives no margin because the feedback factor falls with it. No netlist order was chosen for its result (doc/notes/selftest-mismatch-redraw.md).
      - held_error_mismatch row, open in signoff/pending. With the split loads of R30 seed 18 still reads 4.17 mV at ss, vid -0.4 V, and is the worst of 100 seeds
    * - R52
-     - Without RESETN low at power-up HOLD can stay high. At ss, 1.4 V, 70 C the boost plates exceed 1.95 V just above 10 uA of IBIAS.
+     - Without RESETN low at power-up HOLD can stay high. At ss, 1.4 V, 70 C the extracted core's boost plates exceed 1.95 V just above 10 uA of IBIAS.
      - serious
      - Stated as conditions of use.
-     - Ports tables, no bench
+     - no bench
 
 Driver comparison
 -----------------

@@ -108,7 +108,7 @@ Every figure below comes from the whole circuit with the extracted core (tatsu_c
 | flow_setup_slack, ss_n40C_1v28 and ff_100C_1v65, 5 % derate | at least 0 ns | 292.87 ns | ss | 299.0 (ff) | met |
 | flow_hold_slack | at least 0 ns | 0.12 ns | ff | 1.95 (ss) | met |
 
-The overstress figures are at the locked corners. At ss, 1.4 V and 70 C the boost plates of the drivers come within millivolts of the 1.95 V limit at 10 uA, and a bias slightly above 10 uA takes them over it, because RAIL and every boosted level rise with the bias and with temperature.
+The overstress figures are at the locked corners. At ss, 1.4 V and 70 C the boost plates of the drivers come within millivolts of the 1.95 V limit at 10 uA, and a bias slightly above 10 uA takes them over it, because RAIL and every boosted level rise with the bias and with temperature (tatsu_analog with the extracted core, runs outside CI at a 12.5 ps step, described in the message of commit 8d5b47e).
 
 The OTA's first stage is reset in every track phase by S5, which shorts its outputs X1 and X2 on a boosted gate of its own (R29). Before it, each held sample carried part of the previous one: a full-scale sample read up to 4.94 mV apart after a hold of the opposite sign and after one of the same sign at ff (memory bench on the design of commit fd077bc), and the SFDR read 79.4, 74.2 and 65.6 dB at tt, ss and ff, with the model missing the transistors by 5.5 dB at tt and ss. With S5 the memory row reads at most 0.012 mV, the SFDR rose by 13 to 30 dB, and the model agrees within 0.7 dB at every corner. The sfdr record at ss against the same samples as a staircase of DC levels (`make memory-staircase CORNER=ss`, doc/memory_staircase.md, design of commit 0cdec62) reads 87.2 against 93.3 dB, so the input moving in track, and no longer the previous hold, now sets the spur.
 
@@ -284,4 +284,4 @@ The clean-clone `bash .ci/run` of commit 8fbee0f, with an empty HOME, took 13 mi
 | leakage, kick, logic, supply, bootdrv_long | 12 | 103 | |
 | noise | 3 | not recorded, because its command bench writes no deck | the OTA in hold, .noise and .ac |
 
-The clean-clone run of commit 6507987, which changed only notes, signoff/pending's reasons and two report scripts' shared reading, gave every figure again in 16 minutes 27 s on 8 cores and 97 minutes of user CPU time (1 minute of system time), the most of these runs, so 2 cores need about 49 minutes. The run of commit e27cfb6, the same circuits without the review_reset row, gave every other figure again in 15 minutes 31 s and 90 minutes of user CPU time. Earlier clean-clone runs, before the OTA's first stage was reset, took 14 minutes 47 s and 83 minutes of user CPU time (commit 8be7d14), 16 minutes 22 s and 95 minutes (commit 12684d5) and 14 minutes 56 s and 87 minutes (commit 705974f). An analog cycle costs about 1 s at reltol 1e-4 with the step left to the error control, and a cycle with the synthesised logic on the kit's transistor-level cells about 6.6 s on an idle machine (the function and selftest decks at tt in the tolerance study of doc/notes/bench-reltol.md, 18.5 s for 21 cycles and 152 s for 23), which is why only the selftest and startup benches simulate the logic (R20, R48). The held-sample decks bound the step at 10 ns, the bootdrv and core decks at 0.2 ns, and the leakage and bootdrv_long decks at 0.5 us through their idle stretches. Before this, the clean-clone runs of commits b8fed47 and 93984ed took 25 minutes 27 s and 29 minutes 27 s on 8 cores and 146 and 173 minutes of user CPU time, at reltol 1e-3 with 1 ns and 50 ps bounds. The 1024-cycle droop test of `make selftest-long` takes about 70 minutes of one core a corner.
+The clean-clone run of commit 8d5b47e, which changed only the README, the datasheet and the design review, gave every figure of the performance table again in 20 minutes 42 s on 8 cores and 119 minutes of user CPU time (1 minute of system time), the most of these runs, so 2 cores need about 60 minutes. The run of commit 6507987, which changed only notes, signoff/pending's reasons and two report scripts' shared reading, gave every figure again in 16 minutes 27 s and 97 minutes of user CPU time. The run of commit e27cfb6, the same circuits without the review_reset row, gave every other figure again in 15 minutes 31 s and 90 minutes of user CPU time. Earlier clean-clone runs, before the OTA's first stage was reset, took 14 minutes 47 s and 83 minutes of user CPU time (commit 8be7d14), 16 minutes 22 s and 95 minutes (commit 12684d5) and 14 minutes 56 s and 87 minutes (commit 705974f). An analog cycle costs about 1 s at reltol 1e-4 with the step left to the error control, and a cycle with the synthesised logic on the kit's transistor-level cells about 6.6 s on an idle machine (the function and selftest decks at tt in the tolerance study of doc/notes/bench-reltol.md, 18.5 s for 21 cycles and 152 s for 23), which is why only the selftest and startup benches simulate the logic (R20, R48). The held-sample decks bound the step at 10 ns, the bootdrv and core decks at 0.2 ns, and the leakage and bootdrv_long decks at 0.5 us through their idle stretches. Before this, the clean-clone runs of commits b8fed47 and 93984ed took 25 minutes 27 s and 29 minutes 27 s on 8 cores and 146 and 173 minutes of user CPU time, at reltol 1e-3 with 1 ns and 50 ps bounds. The 1024-cycle droop test of `make selftest-long` takes about 70 minutes of one core a corner.

@@ -109,7 +109,7 @@ The figures come from the clean-clone CI run of commit 8fbee0f (`signoff run sig
 
 The rows model_sfdr, review_*, selftest_* and leakage_* are the project's own, and the others are the specification's. The review rows check the cases of doc/design_review.rst, and the self-test rows are described under Self-test mode below.
 
-The overstress figures are at the locked corners. At ss, 1.4 V and 70 C the boost plates of the drivers come within millivolts of the 1.95 V limit at 10 uA, and a bias slightly above 10 uA takes them over it, because RAIL and every boosted level rise with the bias and with temperature.
+The overstress figures are at the locked corners. At ss, 1.4 V and 70 C the boost plates of the drivers come within millivolts of the 1.95 V limit at 10 uA, and a bias slightly above 10 uA takes them over it, because RAIL and every boosted level rise with the bias and with temperature (tatsu_analog with the extracted core, runs outside CI at a 12.5 ps step, described in the message of commit 8d5b47e).
 
 ## Curves
 
